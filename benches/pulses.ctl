@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------
+* pulses.ctl   One pulse for each entry of run_cx, widths in us
+* ------------------------------------------------------------------
+* Included inside a deck's .control after it sets run_cx and run_mode,
+* and optionally run_supply and run_temp, all of equal length.
+
+let run = 0
+foreach capacitance $run_cx
+  let run = run + 1
+  alterparam cx = $capacitance
+  alterparam mode = $run_mode[$&run]
+  if $?run_supply
+    alterparam supply = $run_supply[$&run]
+  end
+  if $?run_temp
+    option temp = $run_temp[$&run]
+  end
+  reset
+  delete all
+  stop when time > 13u when v(pulse) < 0.3
+  tran 50n 150u
+  let threshold = v(half)[0]
+  meas tran rise when v(pulse)=threshold rise=1
+  meas tran fall when v(pulse)=threshold fall=1
+  let width = (fall - rise) * 1e6
+  echo "width$&run = $&width"
+  destroy all
+end
