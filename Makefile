@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test test-tcl test-rtl signoff convert shorts clean
+.PHONY: all netlists rtl test test-tcl test-rtl signoff convert shorts crossings clean
 
 all: netlists rtl
 
@@ -48,14 +48,31 @@ test-rtl: $(BUILD)/rtl/discrat_ctrl_test.vvp
 signoff: all
 	signoff run signoff/discrat.toml
 
-# One whole-circuit conversion
+# One whole-circuit conversion at a corner
 convert: all
-	tclsh benches/convert.tcl --cx $(CX) --corner $(CORNER)
+	signoff sim signoff/discrat.toml conversion --corner $(CORNER) --at cx=$(CX)
 
-# Transducer pin shorted to each rail, expecting ERROR
+# Transducer pin tied to VDDA (1) and to VSS (2): each conversion must end in ERROR
+SHORT_LOG = build/signoff/discrat.sim.conversion/spec/conversion/tt_short_$$short.0/run.log
+
 shorts: all
-	tclsh benches/convert.tcl --short vdda --corner tt
-	tclsh benches/convert.tcl --short vss --corner tt
+	@for short in 1 2; do \
+	    signoff sim signoff/discrat.toml conversion --corner tt --at short=$$short > /dev/null 2>&1; \
+	    grep -h "^done[12]_" $(SHORT_LOG) | tr '\n' ' '; echo; \
+	    test "$$(grep -c '^done[12]_error = 1' $(SHORT_LOG))" = 2 || { echo "short $$short: a conversion ended without ERROR"; exit 1; }; \
+	done
+	@echo "shorts: every conversion with the pin tied to a rail ended in DONE with ERROR"
+
+# Shortest bench of each block at the corner crossings, outside CI
+CROSSING_BENCHES := startup refloop mirror detector switch array linearity
+CROSSINGS        := ss_cold_typical_passives ff_hot_low_supply ff_cold_bcs ss_bcs ff_wcs
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+	    'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
+	        > $(BUILD)/crossings/BENCH.$$corner.txt 2>&1; done'
+	@grep -h "^[a-z]* [a-z_]*: " $(BUILD)/crossings/*.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -5,11 +5,12 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set figures [measure::read_figures [file join $env(SIGNOFF_DIR) run.log]]
-lassign [measure::require $figures {done_flag error_flag}] done error
-if {$done < 0.5 || $error > 0.5} {
-    error "the conversion ended with DONE $done and ERROR $error"
+lassign [measure::require $figures {done1_error done2_error}] first_error error
+if {$first_error || $error} {
+    error "the conversions ended with ERROR $first_error and $error"
 }
-lassign [measure::require $figures {nx nref tx_us tref_us cx_pf}] nx nref tx tref cx
+lassign [measure::require $figures {done2_nx done2_nref tx_us tref_us cx_pf first_tx_us first_tref_us}] \
+    nx nref tx tref cx first_tx first_tref
 
 set cx     [expr {$cx * 1e-12}]
 set offset [measure::ratio_error $nx $nref $cx]
@@ -20,3 +21,4 @@ puts "count_error_pct = [measure::count_error $nx $nref $tx $tref]"
 puts "ratio_offset_pct = $offset"
 puts "ratio_error_pct = [expr {abs($offset)}]"
 puts "common_pf = [expr {$common * 1e12}]"
+puts "first_conversion_pct = [measure::worst_deviation [list [expr {$first_tx / $first_tref}]] [expr {$tx / $tref}]]"

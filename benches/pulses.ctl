@@ -2,7 +2,8 @@
 * pulses.ctl   One pulse for each entry of run_cx, widths in us
 * ------------------------------------------------------------------
 * Included inside a deck's .control after it sets run_cx and run_mode,
-* and optionally run_supply and run_temp, all of equal length.
+* and optionally run_supply and run_temp, all of equal length. The
+* temperature is set after the reset, which restores the deck's own.
 
 let run = 0
 foreach capacitance $run_cx
@@ -12,10 +13,10 @@ foreach capacitance $run_cx
   if $?run_supply
     alterparam supply = $run_supply[$&run]
   end
+  reset
   if $?run_temp
     option temp = $run_temp[$&run]
   end
-  reset
   delete all
   stop when time > 13u when v(pulse) < 0.3
   tran 50n 150u

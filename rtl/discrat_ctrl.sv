@@ -2,7 +2,7 @@
 // discrat_ctrl.sv   Two-pulse conversion sequencer and counters
 // ------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module discrat_ctrl #(
     parameter int DISCH_CYCLES   = 400,

@@ -2,15 +2,15 @@
 // discrat_ctrl_cosim.sv   Controller ports packed for d_cosim
 // ------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim maps its node lists onto these ports in order, most significant bit first.
-// The counts travel in a port of their own because Icarus vectors wider than
-// 32 bits reach ngspice scrambled.
+// The counts and flags are printed at each DONE for the bench log.
+// The time precision is 1 ns because the co-simulation shim reports as an
+// error any step of SPICE that lands one precision unit behind Icarus.
 module discrat_ctrl_cosim (
-    input  logic [4:0]  ins,
-    output logic [4:0]  controls,
-    output logic [31:0] counts
+    input  logic [4:0] ins,
+    output logic [3:0] controls
 );
 
     logic        disch, mode, test_sel, done, error;
@@ -31,7 +31,19 @@ module discrat_ctrl_cosim (
         .nref     (nref)
     );
 
-    assign controls = {disch, mode, test_sel, done, error};
-    assign counts   = {nx, nref};
+    assign controls = {disch, mode, test_sel, done};
+
+    // Results for the bench log
+    int conversion = 0;
+
+    always @(posedge ins[4]) begin
+        if (done) begin
+            conversion++;
+            $display("done%0d_nx = %0d", conversion, nx);
+            $display("done%0d_nref = %0d", conversion, nref);
+            $display("done%0d_error = %0d", conversion, error);
+            $fflush;
+        end
+    end
 
 endmodule

@@ -1,0 +1,75 @@
+.. ------------------------------------------------------------------
+.. failures.rst   Design failures met, with cause and fix
+.. ------------------------------------------------------------------
+
+=========================
+Discrat design failures
+=========================
+
+Each failure below was met in simulation of the schematic. The cause and the fix are given in a sentence or two.
+
+1 Reference
+===========
+
+1.1 Oscillation on the supply ramp
+   The first reference had nothing on the drain of M1, so its loop crossed unity near 20 MHz, above the pole that the follower's 1/gm forms with the resistor's capacitance. A 0.5 pF cap_cmim on that drain sets the dominant pole and gives 71 to 84 degrees of margin.
+
+1.2 Misleading loop break
+   A large inductor with a coupling capacitor at the follower gate drove the compensation node from an ideal source and read 13 degrees where the loop had about 61. The refloop bench now injects voltage and current across the rsil test resistor in the loop (double injection) and keeps the DC path exact.
+
+1.3 Start-up current while running
+   A single start-up pull-up PMOS drew 60 to 190 nA with the loop running, and at fast the start-up device leaked 77 nA into VBP, so the mirror carried 219 nA against 142 nA of IR. Two 0.15/80 um devices in series and the start-up device's source moved to VBN fixed it. The pull-up still draws about 7 nA at tt and 27 nA at fast.
+
+1.4 False start in the held test
+   Starting the sense node at VDDA with uic let the start-up kick the loop, and the model's inner nodes started even a copy without start-up within 1 us. Kit NMOS clamps in the bench now hold VBN, the M1 drain and the sense node at 0 V until 5 us, and held_settle_us counts from their release.
+
+1.5 Slow start-up deck
+   A 20 ns step over the 10 ms ramp took over 3 minutes. A 0.1 us step keeps the deck under a minute.
+
+2 Output mirror
+===============
+
+2.1 Cascode bias too low
+   With the bias diode at 0.3/20 um the mirror device kept 0.31 V across it, which wastes headroom. Shortening the diode to 10 um brought it to about 0.2 V and the headroom from 0.20 to 0.16 V, with the output resistance still above 20 GOhm.
+
+2.2 Rounded output resistance
+   A .meas result carries about seven digits, so the output resistance came out coarse. The bench reads the current straight from the sweep vector by index.
+
+3 Detector
+==========
+
+3.1 Narrow input device
+   An input NMOS of 0.15 um width trips much higher than its length suggests and spreads from 0.35 to 0.52 V over corners, over the 0.5 V limit at ss and -20 C. A 0.4/10 um device narrows the spread to 0.35 to 0.46 V.
+
+3.2 Time-step noise in the delay
+   With the default trtol the delay jumped by several ns between ramps and showed a false bend of 8.6 ns (0.054%). The option trtol=1 removes it and agrees with a 1 ns maximum step within 0.2 ns.
+
+3.3 Time step too small at the crossing
+   At ss, -20 C and 1.32 V the run stopped at VBP during the crossing, where only the stand-in diode held the node. 200 fF on each bias line, for the gate load of the other blocks, fixed it.
+
+3.4 Double-crossing test timed wrong
+   The kick that tests the latch started 200 ns after PULSE fell, but the delay is negative at ff, so it came before SENSE reached the trip point. It now starts 200 ns after the later of the two.
+
+3.5 Failed measures read as a pass
+   A failed measure keeps its old value, and a run in which PULSE never fell still showed a near-zero bend. The deck now withholds every figure when any measure fails.
+
+4 Core and benches
+==================
+
+4.1 Nonlinearity from time-step noise
+   The first linearity run read 0.0997% at tt, with widths alternating by about 15 ns around a straight line. The crossing time carried the timestep error. With trtol=1 for every bench it reads 0.0099%, within 0.001% of a run with a 10 ns maximum step.
+
+4.2 Temperature sweep that did not sweep
+   The temperature bench read the same ratio at all three temperatures, because ``reset`` restores the deck's own temperature after ``option temp``. The temperature is now set after the reset.
+
+4.3 Counts scrambled in the co-simulation
+   A 37-bit output vector of the controller reached ngspice with its bits on the wrong nodes, and a run with the upper bits set hung. Icarus vectors wider than 32 bits are not carried whole, so the counts travel in a 32-bit port of their own.
+
+4.4 Counts read on the DONE edge
+   The first conversion read NREF as 1861 in place of 3468, because the run stopped while the count outputs were still switching with DONE. The run now stops at 90% of DONE and every bit is compared with half its swing.
+
+4.5 Slow whole-circuit bench
+   A 100 MHz analog clock source with real edges cost about 36 time points a cycle, about 8 minutes a corner. The controller's clock is now made in the event domain, which brings the bench to about a minute a conversion. The analog clock is listed as open in signoff/pending.
+
+4.6 Schematic library path lost
+   The kit's xschemrc follows the PDK variable, which names another kit on this machine, so the project's symbols were not on the library path. The project's xschemrc sets PDK before it reads the kit's file.
