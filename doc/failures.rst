@@ -63,13 +63,16 @@ Each failure below was met in simulation of the schematic. The cause and the fix
    The temperature bench read the same ratio at all three temperatures, because ``reset`` restores the deck's own temperature after ``option temp``. The temperature is now set after the reset.
 
 4.3 Counts scrambled in the co-simulation
-   A 37-bit output vector of the controller reached ngspice with its bits on the wrong nodes, and a run with the upper bits set hung. Icarus vectors wider than 32 bits are not carried whole, so the counts travel in a 32-bit port of their own.
+   A 37-bit output vector of the controller reached ngspice with its bits on the wrong nodes, and a run with the upper bits set hung, because Icarus vectors wider than 32 bits are not carried whole. The counts and flags are now printed by the co-simulation wrapper at each DONE, and only DISCH, MODE, TEST and DONE are bridged to analog nodes.
 
 4.4 Counts read on the DONE edge
-   The first conversion read NREF as 1861 in place of 3468, because the run stopped while the count outputs were still switching with DONE. The run now stops at 90% of DONE and every bit is compared with half its swing.
+   The first conversion read NREF as 1861 in place of 3468, because the run stopped while the bridged count bits were still switching with DONE. Printing the counts from the wrapper (4.3) removed the race.
 
 4.5 Slow whole-circuit bench
    A 100 MHz analog clock source with real edges cost about 36 time points a cycle, about 8 minutes a corner. The controller's clock is now made in the event domain, which brings the bench to about a minute a conversion. The analog clock is listed as open in signoff/pending.
 
-4.6 Schematic library path lost
+4.6 Time reversal reported by the co-simulation
+   At tt and fast the run was voided at the first DONE by "time reversal" from the Icarus shim, which reports any SPICE step that lands more than one time-precision unit behind Icarus. With a precision of 1 ps a 73 ps step back was reported. The controller is now compiled with a 1 ns precision, which its 10 ns clock does not need finer.
+
+4.7 Schematic library path lost
    The kit's xschemrc follows the PDK variable, which names another kit on this machine, so the project's symbols were not on the library path. The project's xschemrc sets PDK before it reads the kit's file.
