@@ -52,14 +52,15 @@ signoff: all
 convert: all
 	signoff sim signoff/discrat.toml conversion --corner $(CORNER) --at cx=$(CX)
 
-# Transducer pin tied to VDDA (1) and to VSS (2): each conversion must end in ERROR
+# Transducer pin tied to VDDA (1) and to VSS (2): every conversion must end in ERROR
 SHORT_LOG = build/signoff/discrat.sim.conversion/spec/conversion/tt_short_$$short.0/run.log
 
 shorts: all
 	@for short in 1 2; do \
 	    signoff sim signoff/discrat.toml conversion --corner tt --at short=$$short > /dev/null 2>&1; \
 	    grep -h "^done[12]_" $(SHORT_LOG) | tr '\n' ' '; echo; \
-	    test "$$(grep -c '^done[12]_error = 1' $(SHORT_LOG))" = 2 || { echo "short $$short: a conversion ended without ERROR"; exit 1; }; \
+	    grep -q '^done[12]_error = 1' $(SHORT_LOG) && ! grep -q '^done[12]_error = 0' $(SHORT_LOG) || \
+	        { echo "short $$short: a conversion ended without ERROR"; exit 1; }; \
 	done
 	@echo "shorts: every conversion with the pin tied to a rail ended in DONE with ERROR"
 

@@ -83,10 +83,10 @@ The plan was read against the specification by reviewers outside the design, who
    * - S3
      - Bias still settling after the lock-out bends the first conversion after power-up by up to 0.3% while count_error_pct reads near zero.
      - serious
-     - A row comparing the first conversion's TX/TREF with the settled core's at 11.79 pF, held to 0.1%.
-     - Not built yet, listed in signoff/pending.
+     - The conversion bench converts 11.79 pF twice, right after the lock-out and again 120 us later, and compares the two pulse-width ratios.
+     - Bench conversion prints first_conversion_pct, held to 0.1% by row first_conversion at every corner (at most 0.0002% in the README's run).
 
 2 Pin faults
 ============
 
-``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm. Each run is expected to end with DONE and ERROR. The result of the last run is recorded in the README.
+``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm, and fails unless every conversion of each run ends with DONE and ERROR. In the last run, on the schematic, both conversions with the pin on VDDA ended with DONE, ERROR and counts of zero. With the pin on VSS the first conversion ran into the 200 us time-out and ended the same way, and the second START came while the controller was still busy, so it was ignored.
