@@ -50,7 +50,7 @@ The project's own rows, from the same run, are listed below.
 | Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.27 |
 | First conversion after power-up against a settled one | at most 0.1 % | 0.0002 | 0 | 0.0002 |
 
-That run took 3 minutes 20 seconds on 8 cores. Its slowest bench is the whole-circuit conversion at fast, about 2.5 minutes on one thread. The planted start-up fault (tests/faults/iref_startup.patch) is caught by the row of the held start-up. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, schematic). The corner crossings are in doc/crossings.rst.
+That run took 3 minutes 20 seconds on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME took 3 minutes 36 seconds, and its slowest bench was the whole-circuit conversion at fast, 2 minutes 31 seconds on one thread. The planted start-up fault (tests/faults/iref_startup.patch) is caught by the row of the held start-up. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, schematic). The corner crossings are in doc/crossings.rst.
 
 ## 2 Tools
 
