@@ -85,7 +85,7 @@ rtovss cx 0    {short == 2 ? 1 : 1e15}
 + v(cx) v(xcore.cchk) v(xcore.sense) v(cxval) i(vdda)
 
 .control
-* A stop on DONE makes ngspice step back in time, which the co-simulation can't
+* Long enough for the second DONE at every corner (about 255 us at fast)
 tran 2n 280u
 let threshold = v(half)[0]
 
