@@ -12,7 +12,7 @@ CLK,RST_N,START,TEST --> [discrat_ctrl] --DISCH,MODE,TEST--> [discrat_switch] --
 
 ## 1 Results
 
-The figures below come from one whole `signoff run signoff/discrat.toml` on the schematic (transistor netlists from xschem, kit devices with junction areas and estimated wire loads). No layout exists yet, so every row that the specification requires on the extracted layout is held on the schematic here and listed as open in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The figures below come from the whole `signoff run signoff/discrat.toml` that .ci/run made on a fresh clone of commit b77543f, on the schematic (transistor netlists from xschem, kit devices with junction areas and estimated wire loads). A run in the working tree before it gave the same values to every printed digit. No layout exists yet, so every row that the specification requires on the extracted layout is held on the schematic here and listed as open in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | Row of the specification | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The project's own rows, from the same run, are listed below.
 | Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.27 |
 | First conversion after power-up against a settled one | at most 0.1 % | 0.0002 | 0 | 0.0002 |
 
-That run took 3 minutes 20 seconds on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME took 3 minutes 36 seconds, and its slowest bench was the whole-circuit conversion at fast, 2 minutes 31 seconds on one thread. The planted start-up fault (tests/faults/iref_startup.patch) is caught by the row of the held start-up. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, schematic). The corner crossings are in doc/crossings.rst.
+The whole of that .ci/run, with an empty HOME, took 3 minutes 36 seconds on 8 cores, and its slowest bench was the whole-circuit conversion at fast, 2 minutes 31 seconds on one thread. The sign-off alone took 3 minutes 20 seconds in the working tree. The planted start-up fault (tests/faults/iref_startup.patch) is caught by the row of the held start-up. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, schematic). The corner crossings are in doc/crossings.rst.
 
 ## 2 Tools
 
