@@ -9,6 +9,9 @@ set here [file dirname [file normalize [info script]]]
 set log  [file join $here .. build tcltest.log]
 file mkdir [file dirname $log]
 
+# tcltest appends to its output file, so each run starts a fresh one
+file delete $log
+
 configure -testdir $here -singleproc 1 -outfile $log -errfile $log
 runAllTests
 
