@@ -10,8 +10,11 @@ CX      ?= 10p
 CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/discrat_core.gds
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists rtl test test-tcl test-rtl signoff convert shorts crossings clean
+.PHONY: all netlists layout rtl test test-tcl test-rtl signoff convert shorts crossings clean
 
 all: netlists rtl
 
@@ -22,6 +25,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $*.spice $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# Layout: Magic draws each cell into build/mag, and the GDS gets EXTBlock
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p $(BUILD)/mag $(@D)
+	@rm -f $(BUILD)/mag/$*.gds
+	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $(BUILD)/mag/$*.gds || { echo "Magic wrote no GDS for $* (see $(BUILD)/mag/$*.log)"; exit 1; }
+	$(PYTHON) layout/extblock.py $(BUILD)/mag/$*.gds $@
+
+$(BUILD)/gds/discrat_core.gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # Controller image for d_cosim and its own test
 rtl: $(BUILD)/rtl/discrat_ctrl_cosim.vvp
