@@ -58,6 +58,27 @@ module discrat_ctrl #(
 
     assign pulse_high = pulse_sync[1];
 
+    // Host inputs
+    // START and TEST come from a host that is not timed to CLK, so a
+    // metastable START could set some of IDLE's flops and not others.
+    // Both pass two flops, and TEST must be steady while START is high.
+    logic [1:0] start_sync;
+    logic [1:0] test_sync;
+    logic       start_high;
+    logic       test_high;
+
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            start_sync <= 2'b00;
+            test_sync  <= 2'b00;
+        end else begin
+            start_sync <= {start_sync[0], start};
+            test_sync  <= {test_sync[0], test};
+        end
+
+    assign start_high = start_sync[1];
+    assign test_high  = test_sync[1];
+
     // Sequencer
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
@@ -87,8 +108,8 @@ module discrat_ctrl #(
                 IDLE: begin
                     disch <= 1'b1;
                     mode  <= 1'b1;
-                    if (start) begin
-                        test_sel        <= test;
+                    if (start_high) begin
+                        test_sel        <= test_high;
                         mode            <= 1'b0;
                         error           <= 1'b0;
                         nx              <= '0;

@@ -79,13 +79,52 @@ module discrat_ctrl_test;
         @(negedge clk);
     endtask
 
+    // START raised at PHASE ns after a rising clock edge and held for HOLD ns
+    task automatic start_at(input real phase, input real hold, input bit test_pin,
+                            output bit seen_error, output bit seen_test, output int latency);
+        @(posedge clk) #(phase) begin
+            start = 1'b1;
+            test  = test_pin;
+        end
+        fork
+            #(hold) start = 1'b0;
+        join_none
+        latency = 0;
+        while (mode) begin
+            @(posedge clk);
+            #1 latency++;
+        end
+        seen_test = 1'b0;
+        fork
+            begin
+                while (!done) begin
+                    @(posedge clk);
+                    if (!disch && test_sel) seen_test = 1'b1;
+                end
+            end
+            begin
+                #(400_000);
+            end
+        join_any
+        disable fork;
+        seen_error = error;
+        @(negedge clk);
+    endtask
+
+    // MODE and TEST_SEL may change only while the discharge switch is closed
+    int select_slips = 0;
+
+    always @(mode or test_sel) if (rst_n && disch !== 1'b1) select_slips++;
+
     function automatic bit within_one(input logic [15:0] count, input real width_ns);
         real expected;
         expected = width_ns / 10.0;
         return (count >= expected - 1.0) && (count <= expected + 1.0);
     endfunction
 
-    bit got_error, got_test;
+    bit  got_error, got_test;
+    int  latency;
+    real phases[6] = '{0.3, 2.5, 4.99, 5.01, 7.5, 9.7};
 
     initial begin
         transducer_ns = 50_123.0;
@@ -146,6 +185,34 @@ module discrat_ctrl_test;
         check("stuck high: ERROR with DONE", got_error);
         stuck = 1'b0;
         pulse = 1'b0;
+
+        // START at several phases of the clock, through the synchroniser
+        foreach (phases[index]) begin
+            transducer_ns = 41_000.0 + 1_000.0 * index;
+            start_at(phases[index], 10.0, index % 2, got_error, got_test, latency);
+            check($sformatf("START at %.2f ns: two synchroniser flops", phases[index]), latency == 3);
+            check($sformatf("START at %.2f ns: no error", phases[index]), !got_error);
+            check($sformatf("START at %.2f ns: capacitor", phases[index]), got_test == (index % 2));
+            check($sformatf("START at %.2f ns: NX", phases[index]), within_one(nx, transducer_ns));
+            check($sformatf("START at %.2f ns: NREF", phases[index]), within_one(nref, reference_ns));
+        end
+
+        // START while busy is ignored
+        transducer_ns = 30_000.0;
+        fork
+            convert(1'b0, got_error, got_test);
+            begin
+                #(10_000) start = 1'b1;
+                #(200) start = 1'b0;
+                #(40_000) start = 1'b1;
+                #(200) start = 1'b0;
+            end
+        join
+        check("START while busy: conversion unharmed", !got_error && within_one(nx, transducer_ns) && within_one(nref, reference_ns));
+        repeat (1000) @(posedge clk);
+        check("START while busy: no second conversion", disch === 1'b1 && mode === 1'b1 && !done);
+
+        check("MODE and TEST_SEL change only with DISCH high", select_slips == 0);
 
         // Recovery after an error
         repeat (10) @(posedge clk);
