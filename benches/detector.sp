@@ -15,34 +15,29 @@ Discrat threshold detector testbench
 .option trtol=1
 
 * ------------------------------------------------------------------
-* Supplies and stand-in bias
+* Supplies, reference, mirror and switch
 * ------------------------------------------------------------------
-* An ideal 150 nA into one diode-connected unit of each polarity
-* stands in for discrat_iref. The bias has its own supply so that
-* i(vdda) is the detector alone.
+* The reference, the mirror and the switch have their own supply so
+* that i(vdda) is the detector alone.
 vdda    vdda  0  {vdd}
 vss     vss   0  0
 vbias   vbias 0  {vdd}
 
-ibp     vbp   0      150n
-xbp     vbp   vbp    vbias vbias sg13_lv_pmos w=2u   l=4u ng=1 m=1
-ibn     vbias vbn    150n
-xbn     vbn   vbn    vss   vss   sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-
-* Gate load of the other blocks on each bias line
-cbp     vbp   vbias  200f
-cbn     vbn   vss    200f
+xref    vbias vss vbp vbn discrat_iref
+xmirror vbias vss vbp vbn msense discrat_mirror
+vimeas  msense sense 0
+xswitch vbias vss disch mode test sense cx cref cchk discrat_switch
+xarray  cref  cchk vss discrat_caparray
+vmode   mode  0  0
+vtest   test  0  0
 
 * ------------------------------------------------------------------
 * Sense node
 * ------------------------------------------------------------------
-* The pin load is lumped into the bench capacitor. The kick source
-* pulls SENSE back under the trip voltage once, after the first
+* The pin load is lumped into the bench capacitor on CX. The kick
+* source pulls SENSE back under the trip voltage once, after the first
 * crossing, to show that PULSE stays low.
-isense  0     sense  100n
-csense  sense 0      {cx + cpin}
-sdisch  sense 0      dischs 0 swdisch
-.model  swdisch sw (vt={vdd/2} vh=0.1 ron=1k roff=1e13)
+csense  cx    0      {cx + cpin}
 ikick   sense 0      pwl(0 0 {tkick} 0 {tkick + 10n} {ikick} {tkick + 2u} {ikick} {tkick + 2.01u} 0)
 
 * ------------------------------------------------------------------
@@ -58,7 +53,13 @@ cpulse  pulse 0      10f
 
 .control
 set num_threads=1
-save v(sense) v(pulse) v(disch) v(xdut.starve) i(vdda)
+save v(sense) v(pulse) v(disch) v(xdut.starve) i(vdda) i(vimeas)
+
+* Mirror current with SENSE held at ground
+op
+let imirror = i(vimeas)
+setplot const
+let iramp = op1.imirror
 
 * ------------------------------------------------------------------
 * Five ramps, slowest first
@@ -71,7 +72,6 @@ let caps[3] = 9.805e-12
 let caps[4] = 10.7975e-12
 let delays  = vector(5)
 let cpin    = 0.5e-12
-let iramp   = 100e-9
 let tdf     = 5e-6
 let vth     = 0
 let cin     = 0

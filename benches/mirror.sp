@@ -9,28 +9,31 @@ vss       vss       0       0
 vsuphold  vdda      vddhold 0
 vsupramp  vdda      vddramp 0
 
-* Stand-in bias
-* Ideal 150 nA sources into diode-connected units stand in for discrat_iref
-* until the reference is joined.
-ibiasp    vbp       vss     150n
-xbiasp    vbp       vbp     vdda    vdda    sg13_lv_pmos w=2u   l=4u ng=1 m=1
-ibiasn    vdda      vbn     150n
-xbiasn    vbn       vbn     vss     vss     sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+* Reference
+xref      vdda      vss     vbp     vbn     discrat_iref
 
 * Mirror with OUT held
 xhold     vddhold   vss     vbp     vbn     held    discrat_mirror
 vheld     held      vss     0.4
 
-* Mirror charging the sense capacitor
+* Mirror charging 10 pF through the switch, transducer selected
 xramp     vddramp   vss     vbp     vbn     sense   discrat_mirror
-csense    sense     vss     10p
-sdisch    sense     vss     disch   vss     swdisch
-vdisch    disch     vss     pwl(0 {vdd} 2u {vdd} 2.001u 0)
-.model    swdisch   sw      vt=0.5 vh=0.1 ron=10k roff=1e15
+xswitch   vdda      vss     disch   mode    test    sense   cx   cref   cchk   discrat_switch
+xarray    cref      cchk    vss     discrat_caparray
+csense    cx        vss     10p
+
+* DISCH falls at 2 us, through a kit inverter; MODE and TEST low
+vdisch    disch_in  vss     pwl(0 0 2u 0 2.001u {vdd})
+rdisch    disch_in  disch_n 1k
+vsel      sel_in    vss     {vdd}
+rsel      sel_in    sel_n   1k
+xidisch   disch     disch_n vdda    vss     sg13g2_inv_1
+ximode    mode      sel_n   vdda    vss     sg13g2_inv_1
+xitest    test      sel_n   vdda    vss     sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdda) v(held) v(sense) vheld#branch vsuphold#branch
+save v(vdda) v(held) v(sense) v(cx) vheld#branch vsuphold#branch
 save v(xhold.vcas) v(xhold.mirror) v(xramp.vcas) v(xramp.mirror)
 
 * Output current against V(OUT)
@@ -59,10 +62,10 @@ tran 10n 52u 0 100n
 meas tran isupply avg i(vsuphold) from=40u to=50u
 meas tran iheld avg i(vheld) from=40u to=50u
 let ibias_na = (isupply - iheld) * 1e9
-meas tran tstart when v(sense)=0.05 rise=1
-meas tran tmiddle when v(sense)=0.25 rise=1
-meas tran tend when v(sense)=0.45 rise=1
-meas tran vhold find v(sense) at=1.9u
+meas tran tstart when v(cx)=0.05 rise=1
+meas tran tmiddle when v(cx)=0.25 rise=1
+meas tran tend when v(cx)=0.45 rise=1
+meas tran vhold find v(cx) at=1.9u
 let slope          = 0.4 / (tend - tstart)
 let ramp_error_pct = 100 * (slope * 10p / $iramp - 1)
 let ramp_bend_pct  = 100 * ((tend - tmiddle) / (tmiddle - tstart) - 1)

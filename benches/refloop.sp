@@ -4,25 +4,24 @@ discrat_iref loop gain testbench
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
-* Supply and loads
+* Supply, reference and its loads
 * ------------------------------------------------------------------
 
 vdda      supply    0         {vdd}
 rdda      supply    vdda      10
-vpdrain   pdrain    0         0.4
-vndrain   ndrain    0         0.6
+vout      out       0         0.4
+vsense    sense     0         0
+vdisch    disch     0         {vdd}
 vprobe    probe     0         0.4
 
-* Reference under test
+* The mirror and the detector load VBP and VBN as in the core, with
+* SENSE held at ground under DISCH as between conversions.
 xref      vdda      0         vbp       vbn       discrat_iref
+xmirror   vdda      0         vbp       vbn       out       discrat_mirror
+xdetector vdda      0         vbp       vbn       sense     disch     pulse  discrat_detector
+cpulse    pulse     0         10f
 
-* Mirror and detector stand-ins, IR probe
-xp1       pdrain    vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xp2       pdrain    vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xp3       pdrain    vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xp4       pdrain    vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xn1       ndrain    vbn       0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-xn2       ndrain    vbn       0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+* IR probe, a copy of MP2 into 0.4 V
 xprobe    probe     vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
 
 * ------------------------------------------------------------------
@@ -31,12 +30,28 @@ xprobe    probe     vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 
 
 * The break sits between DRAIN1 and GATE2, where both the M1 path and the
 * mirror path pass, so the figure is the return ratio of the whole loop
-* that sets IR. The cell's own test resistor R2 is lengthened to 1 m in
-* the control block and vinj takes its place, so the DC path is exact.
+* that sets IR. vinj lies across the cell's test resistor R2 and holds
+* 0 V across it, so R2 carries no current and the DC path is exact.
 vinj      xref.gate2  xref.drain1  dc 0 ac 1
 iinj      0           xref.gate2   dc 0 ac 0
 
-.save v(xref.drain1) v(xref.gate2) i(vinj)
+* ------------------------------------------------------------------
+* Replicas for the saturation voltages
+* ------------------------------------------------------------------
+
+* The cell's devices are renumbered once it is extracted, so each one is
+* copied here with its terminals driven from the labelled nets. Only the
+* replicas' VDSsat is read.
+ed1       rdrain1   0         xref.drain1  0  1
+eg2       rgate2    0         xref.gate2   0  1
+ebp       rvbp      0         vbp          0  1
+ebn       rvbn      0         vbn          0  1
+xrmp1     rdrain1   rvbp      vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xrmp2     rvbp      rvbp      vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xrm2      rvbp      rgate2    rvbn      0         sg13_lv_nmos w=4u   l=1u ng=1 m=1
+xrm1      rdrain1   rvbn      0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+
+.save v(vdda) v(vbp) v(vbn) v(xref.drain1) v(xref.gate2) i(vinj) i(vprobe)
 
 * ------------------------------------------------------------------
 * Run and figures
@@ -44,15 +59,14 @@ iinj      0           xref.gate2   dc 0 ac 0
 
 .control
 set num_threads=1
-alter @n.xref.xr2.nr1[l]=1
 
 * Operating point
 op
-let ir_na = @n.xref.xm2.nsg13_lv_nmos[ids]*1e9
-let room1 = @n.xref.xm1.nsg13_lv_nmos[vds]  - @n.xref.xm1.nsg13_lv_nmos[vdss]
-let room2 = @n.xref.xm2.nsg13_lv_nmos[vds]  - @n.xref.xm2.nsg13_lv_nmos[vdss]
-let room3 = @n.xref.xmp1.nsg13_lv_pmos[vds] - @n.xref.xmp1.nsg13_lv_pmos[vdss]
-let room4 = @n.xref.xmp2.nsg13_lv_pmos[vds] - @n.xref.xmp2.nsg13_lv_pmos[vdss]
+let ir_na = i(vprobe)*1e9
+let room1 = v(xref.drain1) - @n.xrm1.nsg13_lv_nmos[vdss]
+let room2 = v(vbp) - v(vbn) - @n.xrm2.nsg13_lv_nmos[vdss]
+let room3 = v(vdda) - v(xref.drain1) - abs(@n.xrmp1.nsg13_lv_pmos[vdss])
+let room4 = v(vdda) - v(vbp) - abs(@n.xrmp2.nsg13_lv_pmos[vdss])
 let room  = room1
 if room2 < room
   let room = room2

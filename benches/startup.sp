@@ -19,51 +19,38 @@ rheld     supheld   vddheld   10
 vslow     supslow   0         pwl(0 0 10m {vdd})
 rslow     supslow   vddslow   10
 
-* Load drains and probes
-vpdrain   pdrain    0         0.4
-vndrain   ndrain    0         0.6
+* Mirror outputs and probes
+vout      out       0         0.4
+vsense    sense     0         0
 vpramp    proberamp 0         0.4
 vpheld    probeheld 0         0.4
 vpslow    probeslow 0         0.4
 
 * ------------------------------------------------------------------
-* References under test
+* References under test, each with its mirror and detector
 * ------------------------------------------------------------------
 
+* The mirror and the detector load VBP and VBN as in the core, with
+* SENSE held at ground and DISCH high as between conversions. A copy
+* of MP2 in each carries IR into a 0.4 V probe.
 xramp     vddramp   0         vbpramp   vbnramp   discrat_iref
-xheld     vddheld   0         vbpheld   vbnheld   discrat_iref
-xslow     vddslow   0         vbpslow   vbnslow   discrat_iref
-
-* ------------------------------------------------------------------
-* Loads and probes
-* ------------------------------------------------------------------
-
-* Four PMOS units stand for the output mirror and the detector's starving
-* devices, two NMOS units for their VBN gates. A fifth PMOS unit copies IR
-* into a 0.4 V source.
-xrp1      pdrain    vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xrp2      pdrain    vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xrp3      pdrain    vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xrp4      pdrain    vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xrn1      ndrain    vbnramp   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-xrn2      ndrain    vbnramp   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+xmramp    vddramp   0         vbpramp   vbnramp   out       discrat_mirror
+xdramp    vddramp   0         vbpramp   vbnramp   sense     vddramp   pramp   discrat_detector
 xrprobe   proberamp vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
 
-xhp1      pdrain    vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xhp2      pdrain    vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xhp3      pdrain    vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xhp4      pdrain    vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xhn1      ndrain    vbnheld   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-xhn2      ndrain    vbnheld   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+xheld     vddheld   0         vbpheld   vbnheld   discrat_iref
+xmheld    vddheld   0         vbpheld   vbnheld   out       discrat_mirror
+xdheld    vddheld   0         vbpheld   vbnheld   sense     vddheld   pheld   discrat_detector
 xhprobe   probeheld vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
 
-xsp1      pdrain    vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xsp2      pdrain    vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xsp3      pdrain    vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xsp4      pdrain    vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xsn1      ndrain    vbnslow   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-xsn2      ndrain    vbnslow   0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+xslow     vddslow   0         vbpslow   vbnslow   discrat_iref
+xmslow    vddslow   0         vbpslow   vbnslow   out       discrat_mirror
+xdslow    vddslow   0         vbpslow   vbnslow   sense     vddslow   pslow   discrat_detector
 xsprobe   probeslow vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
+
+cpramp    pramp     0         10f
+cpheld    pheld     0         10f
+cpslow    pslow     0         10f
 
 * ------------------------------------------------------------------
 * Zero-current state of the held reference
