@@ -17,7 +17,6 @@ ISTARVE = 2 IR} -40 50 0 0 0.2 0.2 {}
 T {VBP unit repeated} 160 50 0 0 0.2 0.2 {}
 T {long narrow channel,
 VTH 0.35 to 0.46 V} -40 250 0 0 0.2 0.2 {}
-T {wire estimate} 160 250 0 0 0.2 0.2 {}
 T {small gate,
 light starve load} 560 50 0 0 0.2 0.2 {}
 T {small gate} 560 250 0 0 0.2 0.2 {}
@@ -71,13 +70,6 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=starve}
 C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=C1
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {lab_pin.sym} 200 170 0 1 {name=l13 sig_type=std_logic lab=starve}
-C {lab_pin.sym} 200 230 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4
 l=0.3u
 w=0.3u

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------
+# discrat_detector.tcl   Threshold detector and pulse latch layout
+# ------------------------------------------------------------------
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# Wires centred on a line, and vias, in um
+proc area {layer x1 y1 x2 y2} {
+    rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+}
+proc vwire {layer x y1 y2} {
+    area $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+proc hwire {layer y x1 x2 {half 0.1}} {
+    area $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+proc via {type x y} {
+    area $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc track {y x1 x2} {
+    hwire metal1 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] 0.12
+}
+
+# Source or drain of a device at x with length l, side -1 or 1
+proc strip {x l side} { expr {$x + $side * ($l / 2.0 + 0.19)} }
+proc column {x l side} { expr {$x + $side * ($l / 2.0 + 0.62)} }
+
+# Metal2 from the strip out to a column clear of the gate pad, then to y2
+proc lead {x y l side y2} {
+    set column [column $x $l $side]
+    hwire metal2 $y [strip $x $l $side] $column
+    vwire metal2 $column [expr {$y - 0.1 * ($y2 > $y ? 1 : -1)}] $y2
+    return $column
+}
+
+# Metal1 of a strip carried to y2 on the side away from the gate pad.
+# Small strips fall under the minimum metal areas, so the metal2 of a
+# tied strip and the metal1 of a wired one are lengthened too.
+proc tie {x y l side y2} {
+    set inner [expr {$x + $side * ($l / 2.0 + 0.06)}]
+    set outer [expr {$x + $side * ($l / 2.0 + 0.32)}]
+    area metal1 [expr {min($inner, $outer)}] [expr {min($y, $y2)}] \
+        [expr {max($inner, $outer)}] [expr {max($y, $y2)}]
+    vwire metal2 [strip $x $l $side] $y [expr {$y + ($y2 > $y ? 0.7 : -0.7)}]
+}
+proc patch {x y l side dir} {
+    set inner [expr {$x + $side * ($l / 2.0 + 0.06)}]
+    set outer [expr {$x + $side * ($l / 2.0 + 0.32)}]
+    area metal1 [expr {min($inner, $outer)}] [expr {min($y, $y + $dir * 0.45)}] \
+        [expr {max($inner, $outer)}] [expr {max($y, $y + $dir * 0.45)}]
+}
+
+# A single gate pad moves the device origin off the channel centre,
+# away from the pad; rows are drawn at the channel centre. The 0.3 um
+# wide devices get their pad 0.31 um out, because the default 0.22 um
+# leaves it too close to the source and drain metal.
+proc put {cell x y pad {reach 0.22}} {
+    set shift [expr {($reach - 0.03) / 2}]
+    place $cell $x [expr {$y + ($pad eq "top" ? $shift : -$shift)}]
+}
+
+set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
+set input_n  [device sg13_lv_nmos w 0.4 l 10 topc 0 botc 1]
+set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]
+set small_n  [device sg13_lv_nmos w 0.3 l 0.3 topc 1 botc 0 gate_to_polycont 0.31]
+set tail_n   [device sg13_lv_nmos w 0.5 l 5 topc 1 botc 0]
+set latch_p  [device sg13_lv_pmos w 0.6 l 0.3 topc 0 botc 1]
+set buffer_p [device sg13_lv_pmos w 1.2 l 0.13 topc 0 botc 1]
+set buffer_n [device sg13_lv_nmos w 0.6 l 0.13 topc 1 botc 0]
+
+begin_cell discrat_detector
+
+set width  34.4
+set height 8.0
+set nrow   2.0
+set prow   5.2
+set t1     3.0
+set t2     3.45
+set t3     3.9
+
+# ------------------------------------------------------------------
+# Rails, well and ties
+# ------------------------------------------------------------------
+area metal1 0 0 $width 1.0
+area metal1 0 7.0 $width $height
+area nwell 0 3.8 $width $height
+area nsd  0.5 7.3 [expr {$width - 0.5}] 7.7
+area nsc  0.6 7.4 [expr {$width - 0.6}] 7.6
+area psd  0.2 0.3 [expr {$width - 0.2}] 0.7
+area psc  0.3 0.4 [expr {$width - 0.3}] 0.6
+
+# ------------------------------------------------------------------
+# Starved inverter at the SENSE end
+# ------------------------------------------------------------------
+# M3 lies under the two VBP units, its gate pad facing the SENSE pin
+# below and its drain rising straight into the channel.
+put $input_n 6.2 $nrow bottom
+vwire metal2 2.0 0 1.58
+set column [lead 6.2 $nrow 10 -1 0.65]
+via via1 $column 0.8
+vwire metal2 [strip 6.2 10 1] $nrow [expr {$t1 + 0.15}]
+via via1 [strip 6.2 10 1] $t1
+patch 6.2 $nrow 10 -1 1
+patch 6.2 $nrow 10 1 1
+
+# M1 and M2 share their starve strip; VBP joins the gate pads on top
+put $starve_p 3.6 $prow top
+put $starve_p 8.6 $prow top
+foreach {x side} {3.6 -1 8.6 1} {
+    set column [lead $x $prow 4 $side 7.35]
+    via via1 $column 7.2
+    area metal2 [expr {$x - 0.3}] 6.3 [expr {$x + 0.3}] 6.9
+}
+hwire metal2 $prow [strip 3.6 4 1] [strip 8.6 4 -1]
+vwire metal2 [strip 3.6 4 1] $prow [expr {$t1 - 0.15}]
+via via1 [strip 3.6 4 1] $t1
+area metal2 3.3 6.45 8.9 6.9
+vwire metal2 6.1 6.6 $height
+
+# ------------------------------------------------------------------
+# Restoring inverter and its VBN tail
+# ------------------------------------------------------------------
+put $small_p 12.6 $prow bottom 0.31
+put $small_n 12.6 $nrow top 0.31
+put $tail_n 16.2 $nrow top
+vwire metal2 12.6 [expr {$nrow + 0.46}] [expr {$prow - 0.46}]
+via via1 12.6 $t1
+set column [column 12.6 0.3 -1]
+hwire metal2 $nrow $column [strip 12.6 0.3 -1]
+hwire metal2 $prow $column [strip 12.6 0.3 -1]
+vwire metal2 $column [expr {$nrow - 0.1}] [expr {$prow + 0.1}]
+via via1 $column $t2
+patch 12.6 $prow 0.3 -1 1
+patch 12.6 $nrow 0.3 -1 -1
+patch 12.6 $nrow 0.3 1 -1
+tie 12.6 $prow 0.3 1 7.1
+hwire metal2 $nrow [strip 12.6 0.3 1] [strip 16.2 5 -1]
+tie 16.2 $nrow 5 1 0.9
+vwire metal2 15.0 [expr {$nrow + 0.47}] $height
+
+# ------------------------------------------------------------------
+# Crossing latch and pulse gate, three NOR2 in a row
+# ------------------------------------------------------------------
+# Each NOR has its series PMOS over its parallel NMOS; the gates run
+# straight from pad to pad across the channel.
+foreach {a out} {20.0 crossed_n 23.4 crossed 27.6 raw} {
+    set b [expr {$a + 1.6}]
+    set middle [expr {$a + 0.8}]
+    put $latch_p $a $prow bottom
+    put $latch_p $b $prow bottom
+    put $small_n $a $nrow top 0.31
+    put $small_n $b $nrow top 0.31
+    tie $a $prow 0.3 -1 7.1
+    tie $a $nrow 0.3 -1 0.9
+    tie $b $nrow 0.3 1 0.9
+    hwire metal2 $prow [strip $a 0.3 1] [strip $b 0.3 -1]
+    hwire metal2 $nrow [strip $a 0.3 1] [strip $b 0.3 -1]
+    patch $a $nrow 0.3 1 -1
+    patch $b $nrow 0.3 -1 -1
+    vwire metal2 $a [expr {$nrow + 0.46}] [expr {$prow - 0.52}]
+    vwire metal2 $b [expr {$nrow + 0.46}] [expr {$prow - 0.52}]
+    set track [expr {$out eq "crossed" ? $t2 : $t1}]
+    vwire metal2 $middle [expr {$nrow - 0.1}] [expr {$track + 0.15}]
+    via via1 $middle $track
+    set column [lead $b $prow 0.3 1 [expr {$track - 0.15}]]
+    via via1 $column $track
+}
+via via1 20.0 $t2
+via via1 21.6 $t2
+via via1 23.4 $t3
+via via1 25.0 $t1
+via via1 27.6 $t3
+via via1 29.2 $t2
+
+# DISCH from the bottom edge between the latch and the pulse gate
+vwire metal2 26.6 0 [expr {$t3 + 0.15}]
+via via1 26.6 $t3
+
+# ------------------------------------------------------------------
+# Output buffer at the far end
+# ------------------------------------------------------------------
+foreach {x p n l reach ppad npad track} [list \
+        31.0 $latch_p  $small_n  0.3  0.31 0.52 0.46 $t1 \
+        32.8 $buffer_p $buffer_n 0.13 0.22 0.82 0.52 $t3] {
+    put $p $x $prow bottom
+    put $n $x $nrow top $reach
+    tie $x $prow $l -1 7.1
+    tie $x $nrow $l -1 0.9
+    vwire metal2 $x [expr {$nrow + $npad}] [expr {$prow - $ppad}]
+    via via1 $x $track
+    set column [column $x $l 1]
+    hwire metal2 $nrow [strip $x $l 1] $column
+    hwire metal2 $prow [strip $x $l 1] $column
+    vwire metal2 $column [expr {$nrow - 0.1}] [expr {$prow + 0.1}]
+    patch $x $nrow $l 1 -1
+}
+via via1 31.77 $t3
+via via1 33.485 $t2
+via via1 34.15 $t2
+
+# ------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------
+track $t1 5.79 12.6
+track $t1 20.8 25.0
+track $t1 28.4 31.0
+track $t2 11.83 20.0
+track $t2 21.6 29.2
+track $t2 33.485 [expr {$width - 0.15}]
+track $t3 23.4 27.6
+track $t3 31.77 32.8
+area metal1 8.0 [expr {$t1 - 0.12}] 8.5 [expr {$t1 + 0.12}]
+label starve c metal1
+
+# ------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------
+pin VDDA  1 metal1 0 7.0 $width $height
+pin VSS   2 metal1 0 0 $width 1.0
+pin VBP   3 metal2 5.85 7.5 6.35 $height
+pin VBN   4 metal2 14.75 7.5 15.25 $height
+pin SENSE 5 metal2 1.75 0 2.25 0.5
+pin DISCH 6 metal2 26.35 0 26.85 0.5
+pin PULSE 7 metal2 [expr {$width - 0.5}] 3.2 $width 3.7
+
+finish_cell discrat_detector
