@@ -22,7 +22,6 @@ T {about 0.5 pF, sets the dominant pole} 580 -120 0 0 0.18 0.18 {}
 T {two long devices in series keep the\nrunning current of the sense pull-up\nbelow 30 nA at fast} 850 -380 0 0 0.18 0.18 {}
 T {VBN unit, pulls SENSE low once IR flows} 840 -20 0 0 0.18 0.18 {}
 T {source on VBN, so VGS goes negative\nwhen the loop runs} 1100 -250 0 0 0.18 0.18 {}
-T {estimated wire} 160 -30 0 0 0.18 0.18 {}
 C {iopin.sym} -280 -430 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -280 -400 0 0 {name=p2 lab=VSS}
 C {opin.sym} -290 -370 0 0 {name=p3 lab=VBP}
@@ -91,13 +90,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R1[35:0]
 w=0.5e-6
 l=100e-6
 model=rppd
 body=VSS
 spiceprefix=X
-b=35
+b=0
 m=1
 }
 C {sg13g2_pr/rsil.sym} 460 -160 0 0 {name=R2
@@ -114,11 +113,6 @@ model=cap_cmim
 w=18e-6
 l=18e-6
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 160 -60 0 0 {name=C2
-model=cparasitic
-C=5f
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=VDDA}
@@ -153,11 +147,9 @@ C {lab_pin.sym} 1070 -230 0 1 {name=l29 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1070 -170 0 1 {name=l30 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1070 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1030 -200 0 0 {name=l32 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 0 -70 0 1 {name=l33 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 0 -10 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 -70 0 1 {name=l33 sig_type=std_logic lab=VBN,TAP[34:0]}
+C {lab_pin.sym} 0 -10 0 1 {name=l34 sig_type=std_logic lab=TAP[34:0],VSS}
 C {lab_pin.sym} 460 -190 0 1 {name=l35 sig_type=std_logic lab=DRAIN1}
 C {lab_pin.sym} 460 -130 0 1 {name=l36 sig_type=std_logic lab=GATE2}
 C {lab_pin.sym} 560 -190 0 1 {name=l37 sig_type=std_logic lab=DRAIN1}
 C {lab_pin.sym} 560 -130 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 -90 0 1 {name=l39 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 160 -30 0 1 {name=l40 sig_type=std_logic lab=VSS}

@@ -15,7 +15,6 @@ puts M1 about 0.1 V above VDSsat} 110 -230 0 0 0.18 0.18 {}
 T {2/3 of the VBP unit, same L} 450 -230 0 0 0.18 0.18 {}
 T {short and narrow, small drain on OUT} 450 -110 0 0 0.18 0.18 {}
 T {0.6 of the VBN unit, same L} 110 -90 0 0 0.18 0.18 {}
-T {estimated OUT wire} 620 -10 0 0 0.18 0.18 {}
 C {iopin.sym} -240 -310 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -240 -280 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -230 -250 0 0 {name=p3 lab=VBP}
@@ -53,11 +52,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 580 -20 0 0 {name=C1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=VCAS}
@@ -74,5 +68,3 @@ C {lab_pin.sym} 340 -110 0 1 {name=l13 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 340 -80 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 300 -80 0 0 {name=l15 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 340 -50 0 1 {name=l16 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 580 -50 0 1 {name=l17 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 580 10 0 1 {name=l18 sig_type=std_logic lab=VSS}
