@@ -4,9 +4,15 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Wires centred on a line, and vias, in um
+# Wires centred on a line, and vias, in um. Every x is taken from the
+# right-hand edge: the input device must sit at the right, next to the
+# mirror and the switch's SENSE pin in the core, and Magic does not
+# write a mirrored instance exactly (cut and implant shapes move by a
+# grid step), so the cell is drawn the right way round instead.
 proc area {layer x1 y1 x2 y2} {
-    rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    global width
+    rect $layer [format %.3f [expr {$width - $x2}]] [format %.3f $y1] \
+        [format %.3f [expr {$width - $x1}]] [format %.3f $y2]
 }
 proc vwire {layer x y1 y2} {
     area $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
@@ -55,8 +61,9 @@ proc patch {x y l side dir} {
 # wide devices get their pad 0.31 um out, because the default 0.22 um
 # leaves it too close to the source and drain metal.
 proc put {cell x y pad {reach 0.22}} {
+    global width
     set shift [expr {($reach - 0.03) / 2}]
-    place $cell $x [expr {$y + ($pad eq "top" ? $shift : -$shift)}]
+    place $cell [expr {$width - $x}] [expr {$y + ($pad eq "top" ? $shift : -$shift)}]
 }
 
 set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
@@ -217,10 +224,10 @@ label starve c metal1
 # ------------------------------------------------------------------
 pin VDDA  1 metal1 0 7.0 $width $height
 pin VSS   2 metal1 0 0 $width 1.0
-pin VBP   3 metal2 5.85 7.5 6.35 $height
-pin VBN   4 metal2 14.75 7.5 15.25 $height
-pin SENSE 5 metal2 1.75 0 2.25 0.5
-pin DISCH 6 metal2 26.35 0 26.85 0.5
-pin PULSE 7 metal2 [expr {$width - 0.5}] 3.2 $width 3.7
+pin VBP   3 metal2 28.05 7.5 28.55 $height
+pin VBN   4 metal2 19.15 7.5 19.65 $height
+pin SENSE 5 metal2 32.15 0 32.65 0.5
+pin DISCH 6 metal2 7.55 0 8.05 0.5
+pin PULSE 7 metal2 0 3.2 0.5 3.7
 
 finish_cell discrat_detector
