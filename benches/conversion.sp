@@ -82,7 +82,7 @@ rtovdd cx vdda {short == 1 ? 1 : 1e15}
 rtovss cx 0    {short == 2 ? 1 : 1e15}
 
 .save v(start) v(disch) v(mode) v(testc) v(pulse) v(done) v(half)
-+ v(cx) v(xcore.cchk) v(xcore.sense) v(cxval) i(vdda)
++ v(cx) v(xcore.cchk) v(xcore.sense) v(xcore.vbp) v(cxval) i(vdda)
 
 .control
 * Long enough for the second DONE at every corner (about 255 us at fast)
@@ -119,6 +119,23 @@ echo "first_tref_us = $&first_tref_us"
 echo "tx_us = $&tx_us"
 echo "tref_us = $&tref_us"
 echo "cx_pf = $&cx_pf"
+
+* Largest swing of VBP between release and crossing, over the four pulses
+let vbp_change_mv = 0
+let vbp = v(xcore.vbp)
+let edge = 1
+while edge le 4
+  meas tran t_release when v(disch)=threshold fall=$&edge
+  meas tran t_crossing when v(pulse)=threshold fall=$&edge
+  meas tran vbp_high max vbp from=t_release to=t_crossing
+  meas tran vbp_low min vbp from=t_release to=t_crossing
+  let swing = 1000 * (vbp_high - vbp_low)
+  if swing gt vbp_change_mv
+    let vbp_change_mv = swing
+  end
+  let edge = edge + 1
+end
+echo "vbp_change_mv = $&vbp_change_mv"
 
 * Unselected capacitors when the reference pulse is released
 meas tran v_cx_release find v(cx) when v(disch)=threshold fall=2

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* discrat_core.spice   Analog core with estimated wire loads
+* discrat_core.spice   Analog core with its wire loads
 * ------------------------------------------------------------------
 
 .subckt discrat_core VDDA VSS DISCH MODE TEST CX PULSE
@@ -11,14 +11,17 @@ xswitch   VDDA VSS DISCH MODE TEST SENSE CX CREF CCHK discrat_switch
 xdetector VDDA VSS VBP VBN SENSE DISCH PULSE       discrat_detector
 xarray    CREF CCHK VSS                            discrat_caparray
 
-* Wire loads, estimated from the floorplan
-xwsense  SENSE VSS cparasitic c=30f
-xwvbp    VBP   VSS cparasitic c=10f
-xwvbn    VBN   VSS cparasitic c=10f
-xwdisch  DISCH VSS cparasitic c=5f
-xwmode   MODE  VSS cparasitic c=5f
-xwtest   TEST  VSS cparasitic c=5f
-xwcx     CX    VSS cparasitic c=10f
-xwpulse  PULSE VSS cparasitic c=10f
+* Wire loads between blocks, from the extraction of the drawn core less
+* its leaves' own (make wireloads, C only, the run named in the README)
+xwsense  SENSE VSS cparasitic c=1.8f
+xwvbp    VBP   VSS cparasitic c=15.2f
+xwvbn    VBN   VSS cparasitic c=17.6f
+xwdisch  DISCH VSS cparasitic c=6.9f
+xwmode   MODE  VSS cparasitic c=1.4f
+xwtest   TEST  VSS cparasitic c=1.4f
+xwcx     CX    VSS cparasitic c=6.6f
+xwpulse  PULSE VSS cparasitic c=3.3f
+xwcref   CREF  VSS cparasitic c=0.9f
+xwcchk   CCHK  VSS cparasitic c=1.8f
 
 .ends discrat_core

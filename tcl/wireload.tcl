@@ -35,7 +35,9 @@ proc wireload::value {text} {
 }
 
 # Capacitance in fF that the wiring capacitors (Cw...) of an extracted
-# netlist put on each net, a capacitor between two nets counting on both
+# netlist put on each net, a capacitor between two nets counting on both.
+# Net names are taken in upper case, as SPICE ignores case and Magic
+# writes labelled inner nets in lower case.
 proc wireload::net_capacitance {path} {
     set loads [dict create]
     set seen 0
@@ -44,7 +46,7 @@ proc wireload::net_capacitance {path} {
             continue
         }
         set femto [expr {[value $amount] * 1e15}]
-        foreach net [list $first $second] {
+        foreach net [list [string toupper $first] [string toupper $second]] {
             set before [expr {[dict exists $loads $net] ? [dict get $loads $net] : 0.0}]
             dict set loads $net [expr {$before + $femto}]
         }
@@ -90,7 +92,7 @@ proc wireload::typed {path} {
     set loads [dict create]
     foreach line [split [read_text $path] \n] {
         if {[regexp -nocase {^\s*xw\S*\s+(\S+)\s+\S+\s+cparasitic\s+c\s*=\s*(\S+)} $line -> net amount]} {
-            dict set loads $net [expr {[value $amount] * 1e15}]
+            dict set loads [string toupper $net] [expr {[value $amount] * 1e15}]
         }
     }
     if {![dict size $loads]} {

@@ -32,6 +32,10 @@ test wireload-3 {a leaf's port joined to another net is not taken off} -body {
         [list [list [case mirror_extracted.spice] {OUT CX}]] {SENSE CX}]
 } -result {CX 3.00 SENSE 32.00}
 
+test wireload-11 {net names in either case are one net} -body {
+    rounded [wireload::net_capacitance [file join $::here cases core_lower_case.spice]]
+} -result {SENSE 5.00 VSS 5.00}
+
 test wireload-4 {typed loads with scale suffixes} -body {
     rounded [wireload::typed [case core_typed.spice]]
 } -result {CX 20.00 SENSE 27.00 VBP 10.00}
