@@ -49,12 +49,12 @@ The plan was read against the specification by reviewers outside the design, who
      - Discharge to below 0.1 mV cannot be met while 100 nA flows through up to 10 kOhm.
      - minor
      - SENSE must settle within 0.1 mV of its final value I Ron within 2 us at slow.
-     - Not built yet. The switch settling run is listed in signoff/pending.
+     - Bench switch prints settle_us and ron_kohm, held by rows switch_settling (2 us) and switch_resistance (10 kOhm) at every corner.
    * - R7
      - The plan named the MIM top plate Metal3. In the kit PLUS is TopMetal1 over the dielectric and MINUS is Metal5.
      - minor
      - Plate names corrected. The top plate faces the switch and the bottom plate goes to VSS.
-     - Layout and LVS of the array, not built yet (signoff/pending).
+     - layout/discrat_caparray.tcl draws the top plate on TopMetal1 towards the switch. LVS of the core in signoff/discrat_core.toml.
    * - R8
      - A detector overdrive budget in millivolts stands for 0.03% only at VTH = 0.4 V.
      - minor
@@ -74,7 +74,7 @@ The plan was read against the specification by reviewers outside the design, who
      - Rows 1 to 4 are required on the extracted layout, but a configuration of kind models simulates the schematic and asks for no DRC or LVS.
      - serious
      - A configuration of kind analog for the drawn core will hold rows 1 to 4 and the function rows on its extracted netlist.
-     - Not built yet. The drawn core, its configuration and the extracted rows are listed in signoff/pending.
+     - signoff/discrat_core.toml (kind analog) holds rows nonlinearity, span, supply_drift, conversion_time and function on the extracted core at every corner, with DRC and LVS.
    * - S2
      - A start-up that only couples the supply edge passes a 10 us ramp but leaves the reference off on a 10 ms ramp or a steady supply.
      - serious
@@ -86,7 +86,77 @@ The plan was read against the specification by reviewers outside the design, who
      - The conversion bench converts 11.79 pF twice, right after the lock-out and again 120 us later, and compares the two pulse-width ratios.
      - Bench conversion prints first_conversion_pct, held to 0.1% by row first_conversion at every corner (at most 0.0002% in the README's run).
 
-2 Pin faults
+2 Review of the first cut
+=========================
+
+The schematic first cut was read again as netlists and waveforms. Its five findings D1 to D5 are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - The detector's starving PMOS share VBP with the output mirror. V(VBP) moves during the ramp and jumps after the crossing, and any coupling that grows with the slope bends the ratio.
+     - minor
+     - The swing is measured in every pulse. A separate bias copy for the detector is held back unless the extracted nonlinearity passes 0.03% at a corner, which it does not (0.0116% at tt on the extracted core).
+     - Bench conversion prints vbp_change_mv, the largest swing of V(VBP) between release and crossing over its four pulses, at every corner. Row nonlinearity on the extracted core.
+   * - D2
+     - START was used in the cycle that it arrived. A metastable START could set some of IDLE's flops and not others and convert the wrong capacitor with no ERROR.
+     - serious
+     - START and TEST pass two synchroniser flops, as PULSE does.
+     - Controller test: START at six phases of the clock (0.3 to 9.7 ns after an edge) with a latency of exactly three edges, START while busy, and MODE and TEST_SEL changing only with DISCH high.
+   * - D3
+     - The block benches used ideal stand-ins: 150 nA bias sources, an ideal 100 nA charging source, an ideal discharge switch and unit-device loads on the reference.
+     - serious
+     - The mirror, detector, switch, startup and refloop benches now use discrat_iref, discrat_mirror, discrat_switch and discrat_detector as they are. Fixtures that only measure (a held node, the loop injection, a 0 V current probe) stay.
+     - Benches mirror, detector, switch, startup and refloop at every corner.
+   * - D4
+     - The conversion bench clocks the controller from an event-domain oscillator rather than an analog source with a real impedance and edges.
+     - minor
+     - Not met. With an analog 100 MHz source through sg13g2_buf_2 the conversion bench needed about 28 s of CPU for each microsecond simulated, about 2 hours a corner. The bench keeps the XSPICE oscillator, and the item stays in signoff/pending (clock_source).
+     - doc/attempts/clock_source.rst.
+   * - D5
+     - The review table called the switch settling run "not built" though its row existed.
+     - minor
+     - Every row of this table brought up to date with the runs as they stand.
+     - This document.
+
+3 Review of the layout plan
+===========================
+
+Three faults were found in the layout plan that would have broken the run once the leaves were drawn. They are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - benches/refloop.sp altered R2 inside the reference and read @n.xref.xm... quantities. An extracted leaf renumbers its devices, so rows reference_stability and reference_headroom would fail at every corner.
+     - serious
+     - The alter is gone, since the 0 V injection source across R2 carries the loop's DC path. IR comes from the bench's own copy of MP2, and the headroom from the labelled nets DRAIN1, GATE2, VBP and VBN with VDSsat from replica devices that the bench owns. No other bench reads an inner device.
+     - Benches refloop and startup on the extracted reference at every corner (signoff/discrat.toml).
+   * - L2
+     - The start-up fault patched only the schematic, so on the drawn reference it would change nothing or break LVS. The crossings configuration had no layout keys.
+     - serious
+     - tests/faults/iref_startup.patch makes the same slip in xschem/discrat_iref.sch and layout/discrat_iref.tcl, so LVS still matches. benches/crossings.toml takes the same layout keys as signoff/discrat.toml.
+     - The faults group of the sign-off run (row startup_held). Crossing runs in doc/crossings.rst.
+   * - L3
+     - R1 was one rppd of l = 100 um with b = 35. Magic's rppd has no bends, and LVS merges series segments by length, so 36 drawn segments would compare as 3600 um against 100 um.
+     - serious
+     - R1 is 36 rppd instances of 100 um with b = 0 in the schematic, drawn as 36 straight segments with bar 0 and EXTBlock.
+     - LVS of discrat_core. Benches startup and refloop on the extracted reference.
+
+4 Pin faults
 ============
 
 ``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm, and fails unless every conversion of each run ends with DONE and ERROR. In the last run, on the schematic, both conversions with the pin on VDDA ended with DONE, ERROR and counts of zero. With the pin on VSS the first conversion ran into the 200 us time-out and ended the same way, and the second START came while the controller was still busy, so it was ignored.

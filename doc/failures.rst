@@ -71,8 +71,44 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 4.5 Slow whole-circuit bench
    A 100 MHz analog clock source with real edges cost about 36 time points a cycle, about 8 minutes a corner. The controller's clock is now made in the event domain, which brings the bench to about a minute a conversion. The analog clock is listed as open in signoff/pending.
 
+4.8 Analog clock through a kit buffer
+   A second try fed the controller from a 100 MHz pulse source through sg13g2_buf_2 on VDDD. The buffer's 30 to 50 ps edges held ngspice to 50 to 100 time points a clock cycle across the whole core, and each point cost 2 to 3 ms, so the bench needed about 28 s of CPU for each microsecond simulated. Looser tolerances reached 17 s a microsecond. The bench keeps the event-domain clock, and the three attempts are recorded in doc/attempts/clock_source.rst.
+
+4.9 Mirror bench read the ramp at the wrong node
+   With the real switch between the mirror and the 10 pF capacitor, SENSE rests at I Ron above the capacitor and the ramp carries the switch's own capacitance. The bench reads the ramp at the capacitor (CX) and calls the excess capacitance cout_ff.
+
+4.10 Mirror current unknown in the detector bench
+   The detector bench set its release time and its input capacitance from an assumed 100 nA. With the real mirror charging SENSE, the current is read from a 0 V probe in an operating point first, and the release time and capacitance use it.
+
 4.6 Time reversal reported by the co-simulation
    At tt and fast the run was voided at the first DONE by "time reversal" from the Icarus shim, which reports any SPICE step that lands more than one time-precision unit behind Icarus. With a precision of 1 ps a 73 ps step back was reported. The controller is now compiled with a 1 ns precision, which its 10 ns clock does not need finer.
 
 4.7 Schematic library path lost
    The kit's xschemrc follows the PDK variable, which names another kit on this machine, so the project's symbols were not on the library path. The project's xschemrc sets PDK before it reads the kit's file.
+
+5 Layout
+========
+
+5.1 Mirrored instance not written exactly
+   The detector was first placed in the core as a mirrored instance. Magic regenerated contacts and implants of the mirrored cell a grid step off, and LVS read widths 10 nm short. The detector script now draws the cell with its input end at the right, so no leaf is mirrored in the core.
+
+5.2 Leaf reloaded from its .mag
+   A leaf read back from its .mag file wrote some generated device shapes 5 nm off, which broke Gat.a, Cnt.c and V1.c in the core although every leaf was clean on its own. The core script reads each leaf's GDS in read-only mode, so the leaves are copied to the core's GDS as they were checked.
+
+5.3 Small devices as generated
+   With a single gate pad, the kit's generator put the pad too close to the source and drain metal for w = 0.3 um, and for w = 0.5 um at l = 0.13 um (M1.b, M2.b). A gate_to_polycont of 0.31 or 0.34 um moves the pad out without changing the device. The long 0.15 um start-up PMOS had the same fault at their gate contacts, fixed by polycov 95 and viagate 95.
+
+5.4 Short strips under the minimum metal area
+   Source and drain strips of devices up to 0.6 um wide fell under the Metal1 and Metal2 minimum areas where only the other metal was wired. The scripts lengthen the unused metal.
+
+5.5 Test resistor guard ring
+   The rsil generator's default guard ring put its pSD within 0.31 um of EXTBlock (EXTB.c). R2 is drawn without a guard, and the guard rows of R1 tie the substrate beside it.
+
+5.6 Coupling between CREF and CCHK
+   The first array, with top plates 2.2 um apart, coupled the two nets by 18.8 fF through the TopMetal1 sidewalls. A grounded TopMetal1 grid between the plates and buses set 2.5 um either side of the landings brought it to 1.6 fF.
+
+5.7 Estimated array wiring too low
+   The drawn array adds about 19 fF a unit (plate fringe, shield, strap and bus), where the schematic had assumed 15 fF and 10 fF for each whole net. The old 25.74 um unit would have extracted 1.7% high, so the unit was set again to 25.51 um from the extracted array.
+
+5.8 Phase margin moved by splitting R1
+   The reference's phase margin rose from 78 to 84 degrees at tt when R1 became 36 segments. The kit's rppd model puts half of one device's body capacitance at each end, so the single device loaded VBN with about 80 fF, and the chain spreads it along its length.
