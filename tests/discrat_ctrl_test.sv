@@ -56,12 +56,8 @@ module discrat_ctrl_test;
         end
     endtask
 
-    task automatic convert(input bit test_pin, output bit seen_error, output bit seen_test);
-        @(negedge clk) begin
-            start = 1'b1;
-            test  = test_pin;
-        end
-        @(negedge clk) start = 1'b0;
+    // Waits for DONE, noting whether the check capacitor was selected
+    task automatic wait_done(output bit seen_error, output bit seen_test);
         seen_test = 1'b0;
         fork
             begin
@@ -79,6 +75,15 @@ module discrat_ctrl_test;
         @(negedge clk);
     endtask
 
+    task automatic convert(input bit test_pin, output bit seen_error, output bit seen_test);
+        @(negedge clk) begin
+            start = 1'b1;
+            test  = test_pin;
+        end
+        @(negedge clk) start = 1'b0;
+        wait_done(seen_error, seen_test);
+    endtask
+
     // START raised at PHASE ns after a rising clock edge and held for HOLD ns
     task automatic start_at(input real phase, input real hold, input bit test_pin,
                             output bit seen_error, output bit seen_test, output int latency);
@@ -94,21 +99,7 @@ module discrat_ctrl_test;
             @(posedge clk);
             #1 latency++;
         end
-        seen_test = 1'b0;
-        fork
-            begin
-                while (!done) begin
-                    @(posedge clk);
-                    if (!disch && test_sel) seen_test = 1'b1;
-                end
-            end
-            begin
-                #(400_000);
-            end
-        join_any
-        disable fork;
-        seen_error = error;
-        @(negedge clk);
+        wait_done(seen_error, seen_test);
     endtask
 
     // MODE and TEST_SEL may change only while the discharge switch is closed
