@@ -134,10 +134,12 @@ end
 * Double crossing at the middle capacitance
 * ------------------------------------------------------------------
 * The kick starts 200 ns after both PULSE has fallen and SENSE has
-* passed the trip voltage, which come in either order.
+* passed the trip voltage, which come in either order. SENSE gets 18 us
+* to climb back, because at 85 C the off switches on SENSE take about a
+* fifth of the mirror current.
 let c     = caps[3]
 let tk    = max(tmiddle, tcmiddle) + 200e-9
-let trel  = tk + 8e-6
+let trel  = tk + 20e-6
 let tstop = trel + 2e-6
 alterparam cx = $&c
 alterparam tkick = $&tk
@@ -151,8 +153,8 @@ let trise  = -1
 meas tran trise when v(pulse)=$&half rise=1
 let tfirst = -1
 meas tran tfirst when v(pulse)=$&half fall=1
-let tcheck = -1
-meas tran tcheck when v(sense)=$&vth rise=1
+let vfirst = -1
+meas tran vfirst find v(sense) at=$&tfirst
 let tearly = trise + 50e-9
 let tlate  = tfirst - 50e-9
 let tafter = tfirst + 50e-9
@@ -166,7 +168,8 @@ meas tran starve_back  max v(xdut.starve) from=$&tk1    to=$&tk2
 meas tran starve_again min v(xdut.starve) from=$&tk2    to=$&trel
 
 let ok_rise  = (trise gt tdf) & (trise lt tdf + 100e-9)
-let ok_fall  = abs(tfirst - tcheck) lt 1e-6
+* PULSE must fall with SENSE at the trip voltage, within 20 mV
+let ok_fall  = abs(vfirst - vth) lt 0.02
 let ok_hold  = (pulse_before lt half) & (pulse_during gt half) & (pulse_after lt half)
 let ok_kick  = (starve_back gt half) & (starve_again lt half)
 let pulse_ok = ok_rise & ok_fall & ok_hold & ok_kick

@@ -28,7 +28,7 @@ proc wire {layer x1 y1 x2 y2 width} {
 }
 
 # Via cell with landing pads on both metals
-proc via {cell bottom top x y} {
+proc land {cell bottom top x y} {
     place $cell $x $y
     rect $bottom [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect $top    [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -39,12 +39,6 @@ proc stack {x y} {
     place $via13 $x $y
     rect metal1 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y + 0.5}]
     rect metal3 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y + 0.5}]
-}
-
-# Net label that the benches probe, not a port
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # ------------------------------------------------------------------
@@ -81,7 +75,7 @@ place discrat_iref 0 $iref_y
 
 # CREF straight into the array's Metal3 trunk
 wire metal2 99.9 31.71 113.0 31.71 0.3
-via $via23 metal2 metal3 113.0 31.71
+land $via23 metal2 metal3 113.0 31.71
 tag CREF metal2 104.0 31.56 105.0 31.86
 
 # CCHK up to the array's row-1 bus on Metal2, over the CREF trunk
@@ -113,16 +107,16 @@ tag SENSE metal2 76.0 36.3 77.0 36.7
 # channel beside the array on Metal3, with a VSS line between them and
 # the array's CREF trunk
 rect metal2 104.9 143.05 106.6 143.55
-via $via23 metal2 metal3 106.4 143.3
+land $via23 metal2 metal3 106.4 143.3
 wire metal3 106.4 143.3 106.4 49.0 0.3
-via $via23 metal2 metal3 106.4 49.0
+land $via23 metal2 metal3 106.4 49.0
 wire metal2 63.71 49.0 106.6 49.0 0.4
 tag VBP metal2 90.0 48.8 91.0 49.2
 
 rect metal2 104.9 123.65 107.6 124.15
-via $via23 metal2 metal3 107.4 123.9
+land $via23 metal2 metal3 107.4 123.9
 wire metal3 107.4 123.9 107.4 50.5 0.3
-via $via23 metal2 metal3 107.4 50.5
+land $via23 metal2 metal3 107.4 50.5
 wire metal2 54.81 50.5 107.6 50.5 0.4
 tag VBN metal2 90.0 50.3 91.0 50.7
 
@@ -133,17 +127,17 @@ rect metal2 54.81 45.5 55.31 50.7
 # Drops to the mirror's pins at its left edge, VBN on Metal3 over VBP
 wire metal2 70.6 49.2 70.6 38.95 0.4
 rect metal2 70.4 38.95 72.66 39.45
-via $via23 metal2 metal3 71.4 50.5
+land $via23 metal2 metal3 71.4 50.5
 wire metal3 71.4 50.5 71.4 41.65 0.3
-via $via23 metal2 metal3 71.4 41.65
+land $via23 metal2 metal3 71.4 41.65
 rect metal2 71.4 41.4 72.66 41.9
 
 # VSS beside the bias lines
 wire metal3 108.4 47.7 108.4 143.8 0.4
 wire metal2 71.1 47.9 108.6 47.9 0.4
-via $via23 metal2 metal3 108.4 47.9
+land $via23 metal2 metal3 108.4 47.9
 wire metal2 54.5 51.6 108.6 51.6 0.4
-via $via23 metal2 metal3 108.4 51.6
+land $via23 metal2 metal3 108.4 51.6
 
 # ------------------------------------------------------------------
 # Logic pins
@@ -163,9 +157,9 @@ pin TEST  5 metal2 92.35 0 92.85 0.5
 # both ramps, so the crossing carries no charge into CX mid-pulse.
 wire metal2 43.46 8.2 81.05 8.2 0.4
 wire metal2 43.46 8.0 43.46 30.5 0.4
-via $via23 metal2 metal3 43.46 30.5
+land $via23 metal2 metal3 43.46 30.5
 wire metal3 43.46 30.5 43.46 32.9 0.3
-via $via23 metal2 metal3 43.46 32.9
+land $via23 metal2 metal3 43.46 32.9
 wire metal2 43.46 32.9 43.46 38.5 0.4
 
 # PULSE straight out at the left edge, above CX

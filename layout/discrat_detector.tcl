@@ -4,32 +4,15 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Wires centred on a line, and vias, in um. Every x is taken from the
-# right-hand edge: the input device must sit at the right, next to the
-# mirror and the switch's SENSE pin in the core, and Magic does not
-# write a mirrored instance exactly (cut and implant shapes move by a
-# grid step), so the cell is drawn the right way round instead.
-proc area {layer x1 y1 x2 y2} {
+# Every x is taken from the right-hand edge. The input device must sit
+# at the right, next to the mirror and the switch's SENSE pin in the
+# core, and Magic does not write a mirrored instance exactly (cut and
+# implant shapes move by a grid step), so the cell is drawn the right
+# way round instead.
+proc across {x} {
     global width
-    rect $layer [format %.3f [expr {$width - $x2}]] [format %.3f $y1] \
-        [format %.3f [expr {$width - $x1}]] [format %.3f $y2]
+    expr {$width - $x}
 }
-proc vwire {layer x y1 y2} {
-    area $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
-}
-proc hwire {layer y x1 x2 {half 0.1}} {
-    area $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-proc via {type x y} {
-    area $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-proc track {y x1 x2} {
-    hwire metal1 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] 0.12
-}
-
-# Source or drain of a device at x with length l, side -1 or 1
-proc strip {x l side} { expr {$x + $side * ($l / 2.0 + 0.19)} }
-proc column {x l side} { expr {$x + $side * ($l / 2.0 + 0.62)} }
 
 # Metal2 from the strip out to a column clear of the gate pad, then to y2
 proc lead {x y l side y2} {
@@ -39,16 +22,6 @@ proc lead {x y l side y2} {
     return $column
 }
 
-# Metal1 of a strip carried to y2 on the side away from the gate pad.
-# Small strips fall under the minimum metal areas, so the metal2 of a
-# tied strip and the metal1 of a wired one are lengthened too.
-proc tie {x y l side y2} {
-    set inner [expr {$x + $side * ($l / 2.0 + 0.06)}]
-    set outer [expr {$x + $side * ($l / 2.0 + 0.32)}]
-    area metal1 [expr {min($inner, $outer)}] [expr {min($y, $y2)}] \
-        [expr {max($inner, $outer)}] [expr {max($y, $y2)}]
-    vwire metal2 [strip $x $l $side] $y [expr {$y + ($y2 > $y ? 0.7 : -0.7)}]
-}
 proc patch {x y l side dir} {
     set inner [expr {$x + $side * ($l / 2.0 + 0.06)}]
     set outer [expr {$x + $side * ($l / 2.0 + 0.32)}]
@@ -56,16 +29,8 @@ proc patch {x y l side dir} {
         [expr {max($inner, $outer)}] [expr {max($y, $y + $dir * 0.45)}]
 }
 
-# A single gate pad moves the device origin off the channel centre,
-# away from the pad; rows are drawn at the channel centre. The 0.3 um
-# wide devices get their pad 0.31 um out, because the default 0.22 um
-# leaves it too close to the source and drain metal.
-proc put {cell x y pad {reach 0.22}} {
-    global width
-    set shift [expr {($reach - 0.03) / 2}]
-    place $cell [expr {$width - $x}] [expr {$y + ($pad eq "top" ? $shift : -$shift)}]
-}
-
+# The 0.3 um wide devices get their gate pad 0.31 um out, because the
+# default 0.22 um leaves it too close to the source and drain metal.
 set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
 set input_n  [device sg13_lv_nmos w 0.4 l 10 topc 0 botc 1]
 set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]

@@ -26,12 +26,6 @@ proc place_turned {cell x y} {
     return [getcell $cell 90 child 0 0]
 }
 
-# Net name on a metal rectangle, not a port
-proc tag {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
 begin_cell discrat_iref
 
 set width  105.5

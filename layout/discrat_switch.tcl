@@ -4,51 +4,14 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Wires centred on a line, and vias, in um
-proc area {layer x1 y1 x2 y2} {
-    rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-}
-proc vwire {layer x y1 y2} {
-    area $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
-}
-proc hwire {layer y x1 x2 {half 0.1}} {
-    area $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-proc via {type x y} {
-    area $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-proc track {y x1 x2} {
-    hwire metal1 $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] 0.12
-}
-
-# Source or drain of a device at x with length l, side -1 or 1
-proc strip {x l side} { expr {$x + $side * ($l / 2.0 + 0.19)} }
-proc column {x l side} { expr {$x + $side * ($l / 2.0 + 0.62)} }
-
 # Metal2 stub from the strip at height y out to the column beside it
 proc stub {x y l side} {
     hwire metal2 $y [strip $x $l $side] [column $x $l $side]
 }
 
-# Metal1 of a strip carried to y2 on the side away from the gate pad,
-# its metal2 lengthened to the minimum area
-proc tie {x y l side y2} {
-    set inner [expr {$x + $side * ($l / 2.0 + 0.06)}]
-    set outer [expr {$x + $side * ($l / 2.0 + 0.32)}]
-    area metal1 [expr {min($inner, $outer)}] [expr {min($y, $y2)}] \
-        [expr {max($inner, $outer)}] [expr {max($y, $y2)}]
-    vwire metal2 [strip $x $l $side] $y [expr {$y + ($y2 > $y ? 0.7 : -0.7)}]
-}
 
-# A single gate pad moves the device origin off the channel centre,
-# away from the pad; rows are drawn at the channel centre. The logic
-# NMOS get their pad 0.34 um out, because the default 0.22 um leaves
-# it too close to the source and drain metal.
-proc put {cell x y pad {reach 0.22}} {
-    set shift [expr {($reach - 0.03) / 2}]
-    place $cell $x [expr {$y + ($pad eq "top" ? $shift : -$shift)}]
-}
-
+# The logic NMOS get their gate pad 0.34 um out, because the default
+# 0.22 um leaves it too close to the source and drain metal.
 set gate_n  [device sg13_lv_nmos w 1 l 0.3 topc 0 botc 1]
 set gate_p  [device sg13_lv_pmos w 2 l 0.3 topc 0 botc 1]
 set logic_n [device sg13_lv_nmos w 0.5 l 0.13 topc 1 botc 0 gate_to_polycont 0.34]
