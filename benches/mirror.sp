@@ -58,7 +58,7 @@ echo "rout_gohm = $&rout_gohm"
 echo "headroom_v = $&headroom_v"
 
 * Release into 10 pF
-tran 10n 80u 0 100n
+tran 10n 150u 0 100n
 meas tran isupply avg i(vsuphold) from=40u to=50u
 meas tran iheld avg i(vheld) from=40u to=50u
 let ibias_na = (isupply - iheld) * 1e9

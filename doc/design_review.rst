@@ -103,7 +103,7 @@ The schematic first cut was read again as netlists and waveforms. Its five findi
    * - D1
      - The detector's starving PMOS share VBP with the output mirror. V(VBP) moves during the ramp and jumps after the crossing, and any coupling that grows with the slope bends the ratio.
      - minor
-     - The swing is measured in every pulse. A separate bias copy for the detector is held back unless the extracted nonlinearity passes 0.03% at a corner, which it does not (0.0116% at tt on the extracted core).
+     - The swing is measured in every pulse. A separate bias copy for the detector is held back unless the extracted nonlinearity passes 0.03% at a corner, which it does not at any corner (at most 0.0117% on the extracted core, README).
      - Bench conversion prints vbp_change_mv, the largest swing of V(VBP) between release and crossing over its four pulses, at every corner. Row nonlinearity on the extracted core.
    * - D2
      - START was used in the cycle that it arrived. A metastable START could set some of IDLE's flops and not others and convert the wrong capacitor with no ERROR.

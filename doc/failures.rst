@@ -86,6 +86,9 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 4.7 Schematic library path lost
    The kit's xschemrc follows the PDK variable, which names another kit on this machine, so the project's symbols were not on the library path. The project's xschemrc sets PDK before it reads the kit's file.
 
+4.11 Switch leakage at 85 C
+   With the real switch in the mirror bench, the ramp into 10 pF read 20% slow and bent by 9% at fast. The off switches on SENSE leak about 16 nA at 85 C, rising with V(SENSE). The leakage is a function of V(SENSE) alone and takes the same share in both pulses, so the ratio keeps it (nonlinearity 0.0117% at fast, extracted). The mirror bench runs its ramp for 150 us so that it reaches 0.45 V at every corner and crossing, and the detector bench gives SENSE 18 us to recover from its forced second crossing.
+
 5 Layout
 ========
 
