@@ -10,74 +10,133 @@ CLK,RST_N,START,TEST --> [discrat_ctrl] --DISCH,MODE,TEST--> [discrat_switch] --
 [discrat_iref] --VBP,VBN--> [discrat_mirror] --I--> SENSE --> [discrat_detector] --PULSE--> pin
 ```
 
+The analog core is drawn in Magic, one script per leaf cell and one for the core, and checked with the kit's DRC deck and netgen.
+
 ## 1 Results
 
-The figures below come from the whole `signoff run signoff/discrat.toml` that .ci/run made on a fresh clone of commit b77543f, on the schematic (transistor netlists from xschem, kit devices with junction areas and estimated wire loads). A run in the working tree before it gave the same values to every printed digit. No layout exists yet, so every row that the specification requires on the extracted layout is held on the schematic here and listed as open in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit d402f01 (section 1.4). Three netlists are named in the tables.
 
-| Row of the specification | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Ratio nonlinearity, 7.82 to 11.79 pF, of span | at most 0.1 % | 0.0099 | 0.0086 | 0.0094 |
-| Transducer pulse span | at least 10.24 us | 15.09 | 15.63 | 18.05 |
-| Ratio drift at 10 pF, 1.08 to 1.32 V | at most 0.2 % | 0.0060 | 0.0025 | 0.0117 |
-| Two-pulse conversion, START to DONE | at most 200 us | 90.0 | 96.4 | 102.0 |
-| Mean analog current during conversion | at most 3 uA | 0.60 | | |
-| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % | 0.071 (worst) | | |
-| Code nonlinearity, model | at most 1 LSB | not built | not built | not built |
-| Model ratio against transistors | at most 0.1 % | not built | | |
-| Reference settled after a 10 us ramp | at most 30 us | 10.3 | 12.4 | 11.6 |
-| Phase margin of the reference loop | at least 45 deg | 78.4 | 72.2 | 84.3 |
-| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.25 | | |
-| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | 0.0025 | 0.0004 | 0.0022 |
-| Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.054 | 0.044 | 0.047 |
+| Netlist | Configuration | Contents |
+|---|---|---|
+| schematic | signoff/discrat.toml with `--schematic` | leaf netlists from xschem, kit devices with junction areas, joined by spice/discrat_core.spice with its wire loads |
+| leaves extracted | signoff/discrat.toml | the five drawn leaves extracted by Magic (capacitance only), joined by spice/discrat_core.spice with wire loads typed from the core's extraction |
+| core extracted | signoff/discrat_core.toml | the whole drawn core extracted flat by Magic (capacitance only) |
 
-The project's own rows, from the same run, are listed below.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+
+### 1.1 Rows 1 to 4 of the specification
+
+The rows that the specification requires on the extracted layout are listed below on each netlist. The schematic figures come from `signoff sim signoff/discrat.toml linearity supply conversion --corner tt,slow,fast --schematic`, run outside CI in the working tree, with the same sources for those benches as commit d402f01.
+
+| Row | Limit | Netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| Ratio nonlinearity, 7.82 to 11.79 pF, of span | at most 0.1 % | schematic | 0.0096 | 0.0064 | 0.0084 |
+| | | leaves extracted | 0.0116 | 0.0090 | 0.0111 |
+| | | core extracted | 0.0116 | 0.0093 | 0.0117 |
+| Transducer pulse span | at least 10.24 us | schematic | 15.03 | 15.57 | 17.96 |
+| | | leaves extracted | 15.04 | 15.58 | 17.98 |
+| | | core extracted | 15.04 | 15.57 | 17.98 |
+| Ratio drift at 10 pF, 1.08 to 1.32 V | at most 0.2 % | schematic | 0.0074 | 0.0033 | 0.0129 |
+| | | leaves extracted | 0.0069 | 0.0024 | 0.0128 |
+| | | core extracted | 0.0062 | 0.0019 | 0.0121 |
+| Two-pulse conversion, START to DONE | at most 200 us | schematic | 88.7 | 94.9 | 100.5 |
+| | | leaves extracted | 89.6 | 95.8 | 101.6 |
+| | | core extracted | 89.6 | 95.8 | 101.6 |
+| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | leaves extracted | 0.0019 | 0.0101 | 0.0033 |
+| | | core extracted | 0.0023 | 0.0153 | 0.0074 |
+
+### 1.2 Other rows of the specification
+
+The remaining rows with a bench are listed below from signoff/discrat.toml (leaves extracted). The model, the controller bench and the flow are not built yet, and their rows stand in signoff/pending.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Reference settled from zero current, steady supply | at most 30 us | 3.5 | 4.3 | 4.0 |
+| Mean analog current during conversion | at most 3 uA | 0.61 | | |
+| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % | 0.071 (worst) | | |
+| Reference settled after a 10 us ramp | at most 30 us | 10.4 | 13.1 | 11.9 |
+| Phase margin of the reference loop | at least 45 deg | 83.0 | 77.5 | 87.8 |
+| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.20 | | |
+| Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.055 | 0.044 | 0.049 |
+
+### 1.3 Rows of the project
+
+The project's own rows, from the same run of signoff/discrat.toml, are listed below.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Reference settled from zero current, steady supply | at most 30 us | 4.1 | 4.7 | 4.7 |
 | Reference settled after a 10 ms ramp | at most 30 us | 0 | 0 | 0 |
-| Smallest saturation margin in the reference | at least 50 mV | 272 | 147 | 93 |
-| Output mirror resistance | at least 1 GOhm | 42.6 | 23.0 | 47.5 |
-| Output mirror headroom below VDDA | at most 0.3 V | 0.164 | 0.146 | 0.183 |
-| Detector trip voltage | 0.3 to 0.5 V | 0.406 | 0.462 | 0.348 |
-| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0092 | 0.0071 | 0.0100 |
-| CREF | 8.973 to 9.027 pF | 8.996 | | |
-| CCHK | 3.988 to 4.012 pF | 4.002 | | |
-| V(CX) at the reference release | at most 1 mV | 0.00008 | 0.0011 | 0.00008 |
-| V(CCHK) at the reference release | at most 1 mV | 0.0002 | 0.0001 | 0.0006 |
-| Capacitance common to both pulses | at most 0.3 pF | 0.085 | | |
-| SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.27 | 0.30 | 0.29 |
-| Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.27 |
-| First conversion after power-up against a settled one | at most 0.1 % | 0.0002 | 0 | 0.0002 |
+| Smallest saturation margin in the reference | at least 50 mV | 272 | 146 | 94 |
+| Output mirror resistance | at least 1 GOhm | 39.0 | 16.8 | 61.0 |
+| Output mirror headroom below VDDA | at most 0.3 V | 0.164 | 0.152 | 0.172 |
+| Detector trip voltage | 0.3 to 0.5 V | 0.410 | 0.482 | 0.315 |
+| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0086 | 0.0106 | 0.0125 |
+| CREF, extracted array | 8.973 to 9.027 pF | 8.989 | | |
+| CCHK, extracted array | 3.988 to 4.012 pF | 4.001 | | |
+| V(CX) at the reference release | at most 1 mV | 0.0025 | 0.0053 | 0.0082 |
+| V(CCHK) at the reference release | at most 1 mV | 0.0017 | 0.0011 | 0.0016 |
+| Capacitance common to both pulses | at most 0.3 pF | 0.069 | | |
+| SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.27 | 0.28 | 0.29 |
+| Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.28 |
+| First conversion after power-up against a settled one | at most 0.1 % | 0 | 0 | 0.0002 |
 
-The whole of that .ci/run, with an empty HOME, took 3 minutes 36 seconds on 8 cores, and its slowest bench was the whole-circuit conversion at fast, 2 minutes 31 seconds on one thread. The sign-off alone took 3 minutes 20 seconds in the working tree. The planted start-up fault (tests/faults/iref_startup.patch) is caught by the row of the held start-up. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, schematic). The corner crossings are in doc/crossings.rst.
+The conversion bench also prints the largest swing of VBP between the release and the crossing of any of its four pulses (vbp_change_mv): 1.37 to 1.53 mV on the extracted core. The swing includes the kick at the release, and the nonlinearity it could cause stays below 0.012% at every corner.
 
-## 2 Tools
+### 1.4 The run
 
-The project needs the chip tools of this machine: ngspice with the IHP SG13G2 kit under PDK_ROOT, xschem, Icarus Verilog with ngspice's d_cosim shim, tclsh with tcltest, and the sign-off command `signoff`. `signoff run` judges every row. Only a last line of SIGNOFF PASS is signed off. While rows or parts of the specification are open, the last line reads SIGNOFF OPEN, and signoff/pending says why.
+The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread.
 
-## 3 Use
+## 2 Layout
+
+The core measures 325.4 by 153.1 um, 49,798 um2 (the sign-off's figure discrat_core.area_um2), against a plan of 60,000 um2. The picture below is made from the GDS by doc/plot_layout.py.
+
+![Discrat core layout](doc/core_layout.png)
+
+The array stands at the right, full height. The switch sits at the height of the array's first CREF and CCHK buses, between the array and the CX pin at the left edge, with DISCH, MODE and TEST leaving at the bottom edge. The mirror and the detector stand over the switch, the mirror's output straight above the switch's SENSE pin and the detector's input device at the SENSE end, and PULSE leaves at the left edge. The reference is at the top left, furthest from the logic pins, and VBP and VBN come down the channel beside the array with VSS lines between them and the array. One control wire crosses a capacitor net: DISCH crosses CX once, on Metal3, to reach the detector, which sits on the SENSE side of the switch. DISCH is static through both ramps.
+
+The leaves and their matching are listed below.
+
+| Cell | Area (um2) | Layout |
+|---|---|---|
+| discrat_caparray | 32,656 | 7 by 5 units of 25.51 um, the 5 by 3 common-centroid core (R K R K R / D R R R D / R K R K R) in a ring of dummies, one orientation, one TopMetal1 strap of one length per unit, a grounded TopMetal1 grid between the plates |
+| discrat_iref | 9,495 | R1 as 36 straight rppd segments on the VSS rail, MP1 and MP2 side by side in one n-well between dummies, C1 beside M1's drain |
+| discrat_switch | 384 | the three select gates and the three ground switches in one row of equal devices with SENSE on one strap, decode logic below |
+| discrat_detector | 275 | input device at the SENSE end, latch and output buffer at the far end |
+| discrat_mirror | 137 | output device and cascode at the bottom, over the OUT pin |
+
+signoff/discrat_core.toml finds zero DRC errors in the kit's deck and an LVS match for the whole core. The project's own measurement of LU.b and the wide-metal spacing rules (`make rules`, layout/rules.py) finds no violation on the core's GDS. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
+
+The wire loads in spice/discrat_core.spice come from `make wireloads` on the commit that typed them: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off the new extraction by more than 10% or 2 fF.
+
+Two planted faults are entered in the configurations. tests/faults/iref_startup.patch wires the start-up's sense pull-down to VBP in the reference's schematic and layout script alike, and row startup_held catches it at the slow corner, where the reference starts from leakage alone after 277 us. tests/faults/array_dummy_unit.patch enters one CREF unit as a dummy in the array's plan, and LVS of the core catches it.
+
+## 3 Tools
+
+The project needs the chip tools of this machine: ngspice with the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, netgen, KLayout's Python module (in PYTHON_EXE), Icarus Verilog with ngspice's d_cosim shim, tclsh with tcltest, and the sign-off command `signoff`. `signoff run` judges every row. Only a last line of SIGNOFF PASS is signed off. While rows or parts of the specification are open, the last line reads SIGNOFF OPEN, and signoff/pending says why.
+
+## 4 Use
 
 On a fresh machine, two commands do all the set-up:
 
 ```
 make convert CX=10p      # one whole-circuit conversion at tt; prints NX, NREF and the ratio
-make test                # tcltest cases and the controller's Icarus test
+make test                # tcltest cases, the controller's Icarus test, wire loads and layout rules
 ```
 
-`make signoff` runs the whole sign-off, `make shorts` the pin-fault runs and `make crossings` the corner crossings. CI runs .ci/run, which installs its packages, builds the netlists and the controller image, runs the tests and the whole sign-off, and prints signoff/pending.
+`make layout` draws the leaves and the core into build/mag and build/gds, `make extract` extracts them, `make wireloads` and `make rules` run the two layout checks, `make signoff` runs the sign-off of the models configuration, `make shorts` the pin-fault runs and `make crossings` the corner crossings. CI runs .ci/run, which installs its packages, builds the netlists, the layout and the controller image, runs the tests and the whole sign-off of both configurations, and prints signoff/pending.
 
-## 4 Layout of the project
+## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the five leaf schematics and their symbols |
-| spice/ | discrat_core.spice, the level that joins the leaves with estimated wire loads |
+| layout/ | one Magic script for each leaf and for the core, the EXTBlock step, the rule measurement and the wire-load comparison |
+| spice/ | discrat_core.spice, the level that joins the leaves with their wire loads |
 | rtl/ | discrat_ctrl.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl that drives or reads them |
 | tcl/ | measurement procedures |
 | tests/ | tcltest files, the controller test, tests/cases/ and tests/faults/ |
-| signoff/ | discrat.toml, the locked discrat.limits.toml and pending |
-| doc/ | design review, design failures, crossings and attempts at missed limits |
+| signoff/ | discrat.toml (models, leaves extracted), discrat_core.toml (analog, core extracted), the locked discrat.limits.toml and pending |
+| doc/ | design review, design failures, crossings, attempts at missed limits, and the layout picture with its script |
 
-The conversion bench clocks the controller from an XSPICE oscillator rather than an analog source, because an analog 100 MHz source made the bench about four times too slow. Every input of the analog core still comes through kit cells with real edges. This is listed as open in signoff/pending.
+The conversion bench clocks the controller from an XSPICE oscillator rather than an analog source, because an analog 100 MHz source through a kit buffer cost about 28 s of CPU for each microsecond simulated (doc/attempts/clock_source.rst). Every input of the analog core still comes through kit cells with real edges. This is listed as open in signoff/pending.
