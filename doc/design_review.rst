@@ -159,4 +159,4 @@ Three faults were found in the layout plan that would have broken the run once t
 4 Pin faults
 ============
 
-``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm, and fails unless every conversion of each run ends with DONE and ERROR. In the last run, on the schematic, both conversions with the pin on VDDA ended with DONE, ERROR and counts of zero. With the pin on VSS the first conversion ran into the 200 us time-out and ended the same way, and the second START came while the controller was still busy, so it was ignored.
+``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm, and fails unless every conversion of each run ends with DONE and ERROR. In the last run, with the drawn leaves extracted, both conversions with the pin on VDDA ended with DONE, ERROR and counts of zero. With the pin on VSS the first conversion ran into the 200 us time-out and ended the same way, and the second START came while the controller was still busy, so it was ignored.

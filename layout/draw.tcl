@@ -20,15 +20,9 @@ proc begin_cell {name} {
 }
 
 # Places CELL with its origin at (X, Y) and returns the instance name
-proc place {cell x y {orient ""}} {
+proc place {cell x y} {
     box position ${x}um ${y}um
-    set instance [getcell $cell child 0 0]
-    if {$orient ne ""} {
-        select cell $instance
-        $orient
-        select clear
-    }
-    return $instance
+    return [getcell $cell child 0 0]
 }
 
 proc rect {layer x1 y1 x2 y2} {

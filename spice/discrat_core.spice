@@ -12,7 +12,7 @@ xdetector VDDA VSS VBP VBN SENSE DISCH PULSE       discrat_detector
 xarray    CREF CCHK VSS                            discrat_caparray
 
 * Wire loads between blocks, from the extraction of the drawn core less
-* its leaves' own (make wireloads, C only, the run named in the README)
+* its leaves' own (make wireloads before commit d92cdbb, C only)
 xwsense  SENSE VSS cparasitic c=1.8f
 xwvbp    VBP   VSS cparasitic c=15.2f
 xwvbn    VBN   VSS cparasitic c=17.6f

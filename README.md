@@ -84,7 +84,7 @@ The conversion bench also prints the largest swing of VBP between the release an
 
 ### 1.4 The run
 
-The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread.
+The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
 
 ## 2 Layout
 
@@ -106,7 +106,7 @@ The leaves and their matching are listed below.
 
 signoff/discrat_core.toml finds zero DRC errors in the kit's deck and an LVS match for the whole core. The project's own measurement of LU.b and the wide-metal spacing rules (`make rules`, layout/rules.py) finds no violation on the core's GDS. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
 
-The wire loads in spice/discrat_core.spice come from `make wireloads` on the commit that typed them: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off the new extraction by more than 10% or 2 fF.
+The wire loads in spice/discrat_core.spice were typed from `make wireloads`, run in the working tree before commit d92cdbb: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. In the CI run on d402f01 every typed load matched the new extraction to 0.1 fF (SENSE 1.8, VBP 15.2, VBN 17.6, DISCH 6.9, CX 6.6 and PULSE 3.3 fF).
 
 Two planted faults are entered in the configurations. tests/faults/iref_startup.patch wires the start-up's sense pull-down to VBP in the reference's schematic and layout script alike, and row startup_held catches it at the slow corner, where the reference starts from leakage alone after 277 us. tests/faults/array_dummy_unit.patch enters one CREF unit as a dummy in the array's plan, and LVS of the core catches it.
 
