@@ -84,7 +84,7 @@ The conversion bench also prints the largest swing of VBP between the release an
 
 ### 1.4 The run
 
-The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
+The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. The same run on a fresh clone of e6b4590, which changes only comments and an unused option of the layout procedures, took 10 minutes 26 seconds and gave every figure identical. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
 
 ## 2 Layout
 
