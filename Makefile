@@ -14,7 +14,7 @@ LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/discrat_core.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists core layout extract wireloads rules rtl test test-tcl test-rtl signoff convert shorts crossings clean
+.PHONY: all netlists core layout extract wireloads rules rtl test test-tcl test-rtl signoff convert shorts crossings sweep datasheet clean
 
 all: netlists core layout rtl
 
@@ -109,6 +109,23 @@ crossings: all
 	    'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
 	        > $(BUILD)/crossings/BENCH.$$corner.txt 2>&1; done'
 	@grep -h "^[a-z]* [a-z_]*: " $(BUILD)/crossings/*.txt
+
+# Every code of the span on the model at each corner, from the parameter
+# files that the model bench left under build/signoff
+sweep:
+	tclsh model/sweep.tcl
+
+# Datasheet curves from the last sign-off run of signoff/discrat.toml;
+# matplotlib lives in a virtual environment under build/
+VENV := $(BUILD)/venv
+
+datasheet: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python doc/plot_datasheet.py $(BUILD)/signoff/discrat doc
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib==3.9.2
+	@touch $@
 
 clean:
 	rm -rf $(BUILD)

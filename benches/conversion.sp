@@ -144,6 +144,9 @@ let vcx_release_mv = 1000 * abs(v_cx_release)
 let vcchk_release_mv = 1000 * abs(v_cchk_release)
 echo "vcx_release_mv = $&vcx_release_mv"
 echo "vcchk_release_mv = $&vcchk_release_mv"
+
+* Waveforms for the datasheet's conversion plot
+wrdata conversion_wave.txt v(xcore.sense) v(pulse) v(disch) v(mode)
 .endc
 
 .end

@@ -129,7 +129,7 @@ The schematic first cut was read again as netlists and waveforms. Its five findi
 3 Review of the layout plan
 ===========================
 
-Three faults were found in the layout plan that would have broken the run once the leaves were drawn. They are listed below with their cover.
+Three faults were found in the layout plan that would have broken the run once the leaves were drawn, and a fourth in the model that the drawn wiring would have exposed. They are listed below with their cover.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +155,11 @@ Three faults were found in the layout plan that would have broken the run once t
      - serious
      - R1 is 36 rppd instances of 100 um with b = 0 in the schematic, drawn as 36 straight segments with bar 0 and EXTBlock.
      - LVS of discrat_core. Benches startup and refloop on the extracted reference.
+   * - L4
+     - The model carried one CP for every mode, but wiring on one mode's net (the CX wire, the straps to CREF and CCHK) does not cancel in the ratio. 10 fF left off the CX net moves the model's ratio at 11.79 pF by 0.08%.
+     - serious
+     - The model computes each pulse as (C + CW + CP) VTH / I + TD(slope), with CW for each mode measured by the model bench on the same netlists as the transistor run. SENSE is ramped by a fixture source while the selected net is driven by the same ramp, so CP and each mode's CW come apart. CW is about 12 fF beyond the 0.5 pF pad on CX, 7 fF on CREF and 8 fF on CCHK.
+     - Row model_agreement at every corner (bench model, leaves extracted).
 
 4 Pin faults
 ============

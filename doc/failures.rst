@@ -115,3 +115,18 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 
 5.8 Phase margin moved by splitting R1
    The reference's phase margin rose from 78 to 84 degrees at tt when R1 became 36 segments. The kit's rppd model puts half of one device's body capacitance at each end, so the single device loaded VBN with about 80 fF, and the chain spreads it along its length.
+
+6 Model and logic
+=================
+
+6.1 Time step too small on a steep ramp
+   One fixture ramp of the model bench stopped with "timestep too small" at fast when SENSE was stepped by 0.2 mV. The ramps are written with 0.05 mV steps, and every ramp then runs at every corner.
+
+6.2 Latch edge inside one time step
+   With a 50 ns maximum step the detector's latch flipped within one step, which moved pulse edges by about 2 ns and the model's ratio by 0.0014%. The model bench's decks limit the step to 10 ns. The benches that use benches/pulses.ctl keep 50 ns, where the same error is common to both pulses and stays within their rows' margins.
+
+6.3 Absolute widths longer than the model
+   The model's pulse widths run 0.03 to 0.19% longer than the transistors' at 11.79 pF, because the selected capacitor trails SENSE through its select gate (about 7.7 kOhm at slow) and VBP drifts late in the ramp. Both pulses share the error, so the ratio keeps it to about 0.0002%, and the model does not carry it. The bench prints width_error_pct beside the agreement.
+
+6.4 Pins left behind in a wider cell
+   The planted detector fault first widened the detector cell with its pins still at their typed coordinates, so LVS found DISCH, SENSE, VBP and VBN on floating metal. The patched script now places every pin from the right-hand edge, as the devices are placed.

@@ -64,4 +64,11 @@ test wireload-10 {net absent from the core fails} -body {
     wireload::between_blocks [case core_extracted.spice] {} {SENSE CREF}
 } -returnCodes error -match glob -result {net CREF has no wiring in *}
 
+# The noise deck places the leaves itself, so it carries its own copy
+test wireload-11 {noise deck carries the core's wire loads} -body {
+    set root [file join [file dirname [info script]] ..]
+    string equal [wireload::typed [file join $root benches noise.sp]] \
+        [wireload::typed [file join $root spice discrat_core.spice]]
+} -result 1
+
 cleanupTests
