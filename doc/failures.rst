@@ -130,3 +130,6 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 
 6.4 Pins left behind in a wider cell
    The planted detector fault first widened the detector cell with its pins still at their typed coordinates, so LVS found DISCH, SENSE, VBP and VBN on floating metal. The patched script now places every pin from the right-hand edge, as the devices are placed.
+
+6.5 Code noise above one LSB
+   The noise estimate gives 2 to 5.5 LSB rms of code noise for a single conversion, most of it the detector's input noise at the crossing. About three quarters of that noise power is the reference's noise reaching the starved inverter through its starving PMOS on VBP. It is not mended: the specification sets no noise limit, and the datasheet states the averaging that a 10-bit reading needs. Filtering VBP and VBN where they enter the detector is the fix in view.

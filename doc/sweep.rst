@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------
+.. sweep.rst   Code sweep on the model, written by make sweep
+.. ------------------------------------------------------------------
+
 Discrat code sweep
 ==================
 
@@ -23,12 +27,12 @@ is a whole code from 0 to 1023 that no step reaches.
 The table below gives the figures of the last sweep at each corner, with the
 model bench run that made the parameters.
 
-+--------+------------------------------------------------------------------------+-------------+-------------------------+---------------+
-| Corner | Parameters from                                                        | Conversions | Code nonlinearity (LSB) | Missing codes |
-+========+========================================================================+=============+=========================+===============+
-| tt     | runs/model/sim_tt/spec/model/tt, commit 09b8021 with local changes     | 4097        | 0.423                   | 0             |
-+--------+------------------------------------------------------------------------+-------------+-------------------------+---------------+
-| slow   | runs/model/sim_slow/spec/model/slow, commit 09b8021 with local changes | 4097        | 0.387                   | 0             |
-+--------+------------------------------------------------------------------------+-------------+-------------------------+---------------+
-| fast   | runs/model/sim_fast/spec/model/fast, commit 09b8021 with local changes | 4097        | 0.350                   | 0             |
-+--------+------------------------------------------------------------------------+-------------+-------------------------+---------------+
++--------+-------------------------------------------------------+-------------+-------------------------+---------------+
+| Corner | Parameters from                                       | Conversions | Code nonlinearity (LSB) | Missing codes |
++========+=======================================================+=============+=========================+===============+
+| tt     | build/signoff/discrat/spec/model/tt, commit db08ac6   | 4097        | 0.423                   | 0             |
++--------+-------------------------------------------------------+-------------+-------------------------+---------------+
+| slow   | build/signoff/discrat/spec/model/slow, commit db08ac6 | 4097        | 0.387                   | 0             |
++--------+-------------------------------------------------------+-------------+-------------------------+---------------+
+| fast   | build/signoff/discrat/spec/model/fast, commit db08ac6 | 4097        | 0.350                   | 0             |
++--------+-------------------------------------------------------+-------------+-------------------------+---------------+

@@ -192,7 +192,11 @@ foreach cells $rows {
     append table [row $cells $widths][rule $widths -]
 }
 
-set text "Discrat code sweep
+set text ".. ------------------------------------------------------------------
+.. sweep.rst   Code sweep on the model, written by make sweep
+.. ------------------------------------------------------------------
+
+Discrat code sweep
 ==================
 
 1. Sweep

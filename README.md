@@ -10,11 +10,11 @@ CLK,RST_N,START,TEST --> [discrat_ctrl] --DISCH,MODE,TEST--> [discrat_switch] --
 [discrat_iref] --VBP,VBN--> [discrat_mirror] --I--> SENSE --> [discrat_detector] --PULSE--> pin
 ```
 
-The analog core is drawn in Magic, one script per leaf cell and one for the core, and checked with the kit's DRC deck and netgen.
+The analog core is drawn in Magic, one script per leaf cell and one for the core, and checked with the kit's DRC deck and netgen. A real-number SystemVerilog model takes its parameters from block runs at each corner, and the controller goes through the kit's stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Results
 
-The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit d402f01 (section 1.4). Three netlists are named in the tables.
+The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit db08ac6 (section 1.5). Three netlists are named in the tables.
 
 | Netlist | Configuration | Contents |
 |---|---|---|
@@ -26,7 +26,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fas
 
 ### 1.1 Rows 1 to 4 of the specification
 
-The rows that the specification requires on the extracted layout are listed below on each netlist. The schematic figures come from `signoff sim signoff/discrat.toml linearity supply conversion --corner tt,slow,fast --schematic`, run outside CI in the working tree, with the same sources for those benches as commit d402f01.
+The rows that the specification requires on the extracted layout are listed below on each netlist. The schematic figures come from `signoff sim signoff/discrat.toml linearity supply conversion --corner tt,slow,fast --schematic`, run outside CI in the working tree, with the same sources for those benches as commit d402f01. The extracted figures of the run on db08ac6 equal those of the earlier run on d402f01.
 
 | Row | Limit | Netlist | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The rows that the specification requires on the extracted layout are listed belo
 
 ### 1.2 Other rows of the specification
 
-The remaining rows with a bench are listed below from signoff/discrat.toml (leaves extracted). The model, the controller bench and the flow are not built yet, and their rows stand in signoff/pending.
+The remaining rows with a bench are listed below from signoff/discrat.toml (leaves extracted, and the model where named).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -57,8 +57,26 @@ The remaining rows with a bench are listed below from signoff/discrat.toml (leav
 | Phase margin of the reference loop | at least 45 deg | 83.0 | 77.5 | 87.8 |
 | Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.20 | | |
 | Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.055 | 0.044 | 0.049 |
+| Code nonlinearity, 64 points, model | at most 1 LSB | 0.361 | 0.325 | 0.343 |
+| Model ratio at 11.79 pF against the transistors | at most 0.1 % | 0.0009 | 0.0015 | 0.0041 |
 
-### 1.3 Rows of the project
+The code nonlinearity row holds at slow and fast, and the tt figure is printed by the same bench. `make sweep` converts every code of the span on the model with the parameters of the same run, 4,097 steps a corner: code nonlinearity 0.423, 0.387 and 0.350 LSB at tt, slow and fast, and no missing code (doc/sweep.rst).
+
+### 1.3 Controller and flow
+
+The controller's rows are listed below. They hold at one corner, because the testbench is a logic simulation and the flow times the routed controller at the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each with a 5% derate.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Controller testbench around the model, 146 checks | no failure | 0 |
+| Outputs unknown after reset, Icarus | none | 0 |
+| Worst setup slack at 100 MHz | at least 0 ns | 6.762 (slow) |
+| Worst hold slack | at least 0 ns | 0.128 (fast) |
+| Violations after detailed routing | none | 0 |
+
+The routed controller has 426 cells and 8,070 um2 of cell area at 40% utilization.
+
+### 1.4 Rows of the project
 
 The project's own rows, from the same run of signoff/discrat.toml, are listed below.
 
@@ -79,12 +97,17 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 | SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.27 | 0.28 | 0.29 |
 | Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.28 |
 | First conversion after power-up against a settled one | at most 0.1 % | 0 | 0 | 0.0002 |
+| rppd noise in .noise against an ideal resistor | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 
 The conversion bench also prints the largest swing of VBP between the release and the crossing of any of its four pulses (vbp_change_mv): 1.37 to 1.53 mV on the extracted core. The swing includes the kick at the release, and the nonlinearity it could cause stays below 0.012% at every corner.
 
-### 1.4 The run
+### 1.5 Noise estimate
 
-The whole of .ci/run on a fresh clone of commit d402f01, with an empty HOME and CI=true, took 7 minutes 59 seconds on 8 cores, the two configurations running side by side. The same run on a fresh clone of e6b4590, which changes only comments and an unused option of the layout procedures, took 10 minutes 26 seconds and gave every figure identical. Its last lines read SIGNOFF OPEN for signoff/discrat.toml, whose open rows are all in signoff/pending, and SIGNOFF PASS for signoff/discrat_core.toml. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread. With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
+The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code. Its figures are estimates, because ngspice has no periodic noise analysis. A single conversion carries 2.5 and 3.7 LSB rms of code noise at 7.82 and 11.79 pF at tt, 2.1 and 3.0 at slow and 3.8 and 5.5 at fast (`signoff sim signoff/discrat.toml noise --corner tt,slow,fast`, working tree on db08ac6 with the resistor_noise row added, leaves extracted). The specification sets no noise limit, and the datasheet gives the averaging that a 10-bit reading needs (doc/failures.rst 6.5).
+
+### 1.6 The run
+
+RUN_TEXT
 
 ## 2 Layout
 
@@ -108,11 +131,18 @@ signoff/discrat_core.toml finds zero DRC errors in the kit's deck and an LVS mat
 
 The wire loads in spice/discrat_core.spice were typed from `make wireloads`, run in the working tree before commit d92cdbb: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. In the CI run on d402f01 every typed load matched the new extraction to 0.1 fF (SENSE 1.8, VBP 15.2, VBN 17.6, DISCH 6.9, CX 6.6 and PULSE 3.3 fF).
 
-Two planted faults are entered in the configurations. tests/faults/iref_startup.patch wires the start-up's sense pull-down to VBP in the reference's schematic and layout script alike, and row startup_held catches it at the slow corner, where the reference starts from leakage alone after 277 us. tests/faults/array_dummy_unit.patch enters one CREF unit as a dummy in the array's plan, and LVS of the core catches it.
+Four planted faults are entered in the configurations, and the faults group of each sign-off run catches every one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/iref_startup.patch | the start-up's sense pull-down wired to VBP, schematic and layout script alike | row startup_held at slow: 276.6 us, the reference starting from leakage alone |
+| tests/faults/array_dummy_unit.patch | one CREF unit entered as a dummy in the array's plan | LVS of the core |
+| tests/faults/detector_restore_long.patch | the detector's restoring inverter drawn as 2 by 30 um devices, schematic and layout script alike | row code_inl: 1.34 LSB at fast, 1.23 LSB at slow, from the model's slope-dependent delay |
+| tests/faults/ctrl_raw_pulse.patch | the count ended on the raw PULSE in place of the synchronised one | row logic_bench: 24 failures |
 
 ## 3 Tools
 
-The project needs the chip tools of this machine: ngspice with the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, netgen, KLayout's Python module (in PYTHON_EXE), Icarus Verilog with ngspice's d_cosim shim, tclsh with tcltest, and the sign-off command `signoff`. `signoff run` judges every row. Only a last line of SIGNOFF PASS is signed off. While rows or parts of the specification are open, the last line reads SIGNOFF OPEN, and signoff/pending says why.
+The project needs the chip tools of this machine: ngspice with the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, netgen, KLayout's Python module (in PYTHON_EXE), Icarus Verilog with ngspice's d_cosim shim, the OpenROAD flow scripts under FLOW_HOME with Yosys and OpenROAD, tclsh with tcltest, and the sign-off command `signoff`. `make datasheet` installs matplotlib 3.9.2 from PyPI into build/venv for the datasheet's plots. `signoff run` judges every row. Only a last line of SIGNOFF PASS is signed off. While rows or parts of the specification are open, the last line reads SIGNOFF OPEN, and signoff/pending says why.
 
 ## 4 Use
 
@@ -123,7 +153,7 @@ make convert CX=10p      # one whole-circuit conversion at tt; prints NX, NREF a
 make test                # tcltest cases, the controller's Icarus test, wire loads and layout rules
 ```
 
-`make layout` draws the leaves and the core into build/mag and build/gds, `make extract` extracts them, `make wireloads` and `make rules` run the two layout checks, `make signoff` runs the sign-off of the models configuration, `make shorts` the pin-fault runs and `make crossings` the corner crossings. CI runs .ci/run, which installs its packages, builds the netlists, the layout and the controller image, runs the tests and the whole sign-off of both configurations, and prints signoff/pending.
+`make sweep` converts every code of the span on the model from the parameters of the last sign-off run and writes doc/sweep.rst, and `make datasheet` draws the datasheet's curves from the same run. `make layout` draws the leaves and the core into build/mag and build/gds, `make extract` extracts them, `make wireloads` and `make rules` run the two layout checks, `make signoff` runs the sign-off of the models configuration, `make shorts` the pin-fault runs and `make crossings` the corner crossings. CI runs .ci/run, which installs its packages, builds the netlists, the layout and the controller image, runs the tests and the whole sign-off of both configurations, and prints signoff/pending.
 
 ## 5 Layout of the project
 
@@ -133,10 +163,12 @@ make test                # tcltest cases, the controller's Icarus test, wire loa
 | layout/ | one Magic script for each leaf and for the core, the EXTBlock step, the rule measurement and the wire-load comparison |
 | spice/ | discrat_core.spice, the level that joins the leaves with their wire loads |
 | rtl/ | discrat_ctrl.sv and its d_cosim wrapper |
+| model/ | the real-number model of the core, its 64-point runner and the code sweep |
+| flow/ | the OpenROAD flow script of discrat_ctrl, its configuration and constraints |
 | benches/ | ngspice decks and the Tcl that drives or reads them |
 | tcl/ | measurement procedures |
 | tests/ | tcltest files, the controller test, tests/cases/ and tests/faults/ |
 | signoff/ | discrat.toml (models, leaves extracted), discrat_core.toml (analog, core extracted), the locked discrat.limits.toml and pending |
-| doc/ | design review, design failures, crossings, attempts at missed limits, and the layout picture with its script |
+| doc/ | datasheet with its curves and their script, design review, design failures, crossings, code sweep, attempts at missed limits, and the layout picture with its script |
 
 The conversion bench clocks the controller from an XSPICE oscillator rather than an analog source, because an analog 100 MHz source through a kit buffer cost about 28 s of CPU for each microsecond simulated (doc/attempts/clock_source.rst). Every input of the analog core still comes through kit cells with real edges. This is listed as open in signoff/pending.
