@@ -157,7 +157,7 @@ The corners used throughout are tt (1.2 V, 27 C, typical passives), slow (ss, 1.
 5 Electrical characteristics
 ============================
 
-Every figure below comes from the sign-off runs that .ci/run made on a fresh clone of commit db08ac6. The netlist column names what was simulated: leaves extracted is signoff/discrat.toml, with the five drawn leaves extracted by Magic (capacitance only) and joined by the core level with wire loads typed from the core's extraction. Core extracted is signoff/discrat_core.toml, with the whole drawn core extracted flat. Model is the real-number model with its parameters from block runs at the same corner. Typical is the tt corner, and min and max are taken over tt, slow and fast.
+Every figure below comes from the sign-off runs that .ci/run made on a fresh clone of commit db08ac6. The run on a fresh clone of 23712d5, which adds this datasheet and the resistor_noise row, gave every figure identical. The netlist column names what was simulated: leaves extracted is signoff/discrat.toml, with the five drawn leaves extracted by Magic (capacitance only) and joined by the core level with wire loads typed from the core's extraction. Core extracted is signoff/discrat_core.toml, with the whole drawn core extracted flat. Model is the real-number model with its parameters from block runs at the same corner. Typical is the tt corner, and min and max are taken over tt, slow and fast.
 
 The conversion characteristics are listed below.
 
@@ -502,7 +502,7 @@ A planted fault shows that the model follows the detector's slope term. With the
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a conversion is an estimate from .noise (benches/noise.sp). The mirror's output current noise is read with SENSE held at VTH/2 and 0.9 VTH, and the detector's input-referred noise at its DC trip point. The current noise is averaged over each pulse, the detector noise is sampled at each pulse's end, and the two pulses are taken 4.04 us apart, so that slow noise largely cancels in the ratio. The kit's rppd resistor makes thermal noise in .noise, equal to an ideal resistor of its value (row resistor_noise).
 
-The estimates at each corner are listed below (noise bench, leaves extracted).
+The estimates at each corner are listed below (noise bench in the sign-off run of .ci/run on 23712d5, leaves extracted).
 
 .. list-table::
    :header-rows: 1

@@ -97,17 +97,21 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 | SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.27 | 0.28 | 0.29 |
 | Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.28 |
 | First conversion after power-up against a settled one | at most 0.1 % | 0 | 0 | 0.0002 |
-| rppd noise in .noise against an ideal resistor | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| rppd noise in .noise against an ideal resistor (run on 23712d5) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 
 The conversion bench also prints the largest swing of VBP between the release and the crossing of any of its four pulses (vbp_change_mv): 1.37 to 1.53 mV on the extracted core. The swing includes the kick at the release, and the nonlinearity it could cause stays below 0.012% at every corner.
 
 ### 1.5 Noise estimate
 
-The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code. Its figures are estimates, because ngspice has no periodic noise analysis. A single conversion carries 2.5 and 3.7 LSB rms of code noise at 7.82 and 11.79 pF at tt, 2.1 and 3.0 at slow and 3.8 and 5.5 at fast (`signoff sim signoff/discrat.toml noise --corner tt,slow,fast`, working tree on db08ac6 with the resistor_noise row added, leaves extracted). The specification sets no noise limit, and the datasheet gives the averaging that a 10-bit reading needs (doc/failures.rst 6.5).
+The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code. Its figures are estimates, because ngspice has no periodic noise analysis. A single conversion carries 2.5 and 3.7 LSB rms of code noise at 7.82 and 11.79 pF at tt, 2.1 and 3.0 at slow and 3.8 and 5.5 at fast (noise bench in the CI run on 23712d5, leaves extracted). The specification sets no noise limit, and the datasheet gives the averaging that a 10-bit reading needs (doc/failures.rst 6.5).
 
 ### 1.6 The run
 
-RUN_TEXT
+The whole of .ci/run on a fresh clone of commit 23712d5, with an empty HOME and CI=true, took 13 minutes 36 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF PASS for signoff/discrat.toml and for signoff/discrat_core.toml, with every planted fault caught. The run on a fresh clone of db08ac6, the same sources without the datasheet, the sweep record and the resistor_noise row, took 13 minutes 29 seconds and gave every other figure identical. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread, and the model bench, about 2.5 minutes a corner.
+
+`signoff run --release` was then run on each configuration in the same clone of 23712d5. Both last lines read SIGNOFF PASS. signoff/pending still lists two items that no row gates, and they stay open: the conversion bench's event-domain clock, which three recorded attempts show out of reach in CI time, and the detector's trip voltage at two corner crossings (doc/crossings.rst).
+
+With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
 
 ## 2 Layout
 
