@@ -4,6 +4,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]
+source [file join $root tcl files.tcl]
+namespace import files::*
 
 set corners        {tt slow fast}
 set steps_per_code 4
@@ -11,19 +13,6 @@ set low_pf         7.82
 set high_pf        11.79
 set work           [file join $root build sweep]
 set report         [file join $root doc sweep.rst]
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # ------------------------------------------------------------------
 # Parameter files
