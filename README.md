@@ -107,7 +107,7 @@ The noise bench turns .noise spectra of the mirror current and of the detector a
 
 ### 1.6 The run
 
-The whole of .ci/run on a fresh clone of commit 23712d5, with an empty HOME and CI=true, took 13 minutes 36 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF PASS for signoff/discrat.toml and for signoff/discrat_core.toml, with every planted fault caught. The run on a fresh clone of db08ac6, the same sources without the datasheet, the sweep record and the resistor_noise row, took 13 minutes 29 seconds and gave every other figure identical. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread, and the model bench, about 2.5 minutes a corner.
+The whole of .ci/run on a fresh clone of commit 23712d5, with an empty HOME and CI=true, took 13 minutes 36 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF PASS for signoff/discrat.toml and for signoff/discrat_core.toml, with every planted fault caught. The run on a fresh clone of db08ac6, the same sources without the datasheet, the sweep record and the resistor_noise row, took 13 minutes 29 seconds and gave every other figure identical. The run on a fresh clone of 4e989b0, where the bench scripts share one file reader, took 12 minutes 59 seconds, ended SIGNOFF PASS for both configurations and gave every figure identical to the run on 23712d5. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread, and the model bench, about 2.5 minutes a corner.
 
 `signoff run --release` was then run on each configuration in the same clone of 23712d5. Both last lines read SIGNOFF PASS. signoff/pending still lists two items that no row gates, and they stay open: the conversion bench's event-domain clock, which three recorded attempts show out of reach in CI time, and the detector's trip voltage at two corner crossings (doc/crossings.rst).
 
