@@ -14,7 +14,7 @@ LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/discrat_core.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists core layout extract wireloads rules rtl test test-tcl test-rtl signoff convert shorts crossings sweep datasheet clean
+.PHONY: all netlists core layout extract wireloads rules rtl test test-tcl test-rtl signoff convert shorts crossings noise-variants sweep datasheet clean
 
 all: netlists core layout rtl
 
@@ -57,6 +57,7 @@ wireloads: extract
 
 rules: layout
 	$(PYTHON) layout/rules.py $(BUILD)/gds/discrat_core.gds
+	tclsh layout/antenna.tcl $(BUILD)/gds/discrat_core.gds discrat_core $(BUILD)/antenna
 
 # Controller image for d_cosim and its own test
 rtl: $(BUILD)/rtl/discrat_ctrl_cosim.vvp
@@ -109,6 +110,14 @@ crossings: all
 	    'for corner in $(CROSSINGS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
 	        > $(BUILD)/crossings/BENCH.$$corner.txt 2>&1; done'
 	@grep -h "^[a-z]* [a-z_]*: " $(BUILD)/crossings/*.txt
+
+# Code noise at tt with the reference's noise kept from the detector (1)
+# and from the mirror as well (2), against the bench (0)
+noise-variants: all
+	@for quiet in 0 1 2; do \
+	    signoff sim signoff/discrat.toml noise --corner tt --at quiet=$$quiet --out $(BUILD)/noise_variants/$$quiet \
+	        | tr ',' '\n' | grep -E "code_noise_(mirror_|detector_)?cx[0-9]+_estimate_lsb" | sed "s/^ */quiet=$$quiet /"; \
+	done
 
 # Every code of the span on the model at each corner, from the parameter
 # files that the model bench left under build/signoff

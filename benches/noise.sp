@@ -14,9 +14,9 @@ Discrat noise estimate of the charging current and the detector
 * The leaves are placed here rather than through discrat_core so that
 * the measuring sources can reach CREF and VBN.
 xiref     vdda 0 vbp vbn                            discrat_iref
-xmirror   vdda 0 vbp vbn sense                      discrat_mirror
+xmirror   vdda 0 vbp_mirror vbn_mirror sense        discrat_mirror
 xswitch   vdda 0 disch mode test sense cx cref cchk discrat_switch
-xdetector vdda 0 vbp vbn sense disch pulse          discrat_detector
+xdetector vdda 0 vbp_detector vbn_detector sense disch pulse discrat_detector
 xarray    cref cchk 0                               discrat_caparray
 
 xwsense  sense 0 cparasitic c=1.8f
@@ -62,10 +62,48 @@ rbond     cx     bond 0.2
 lbond     bond   sensor 2n
 csensor   sensor 0 {cx}
 
-vholdx    cx     0 dc 0 ac 1
+vholdx    cx     0 dc 0 ac 1 pwl(0 0 1 0)
 vholdr    cref   0 dc 0 ac 0
 hreadx    readx  0 vholdx 1
 iresistor 0      vbn dc 0 ac 0
+
+* ------------------------------------------------------------------
+* Bias noise variants
+* ------------------------------------------------------------------
+* quiet = 0 is the bench. quiet = 1 feeds the detector, and quiet = 2
+* the mirror as well, through noiseless filters of a 1e-6 Hz corner, so
+* that the reference's noise reaches neither. A twin of each quieted
+* block stays on VBP and VBN, so the reference keeps its load. They are
+* measuring runs for the attribution of the noise and never judge the
+* design.
+.param quiet   = 0
+.param variant = {quiet}
+.if (variant == 0)
+vbpd      vbp_detector vbp    0
+vbnd      vbn_detector vbn    0
+vbpm      vbp_mirror   vbp    0
+vbnm      vbn_mirror   vbn    0
+.elseif (variant == 1)
+rbpd      vbp_detector vbp    1meg noisy=0
+cbpd      vbp_detector 0      1
+rbnd      vbn_detector vbn    1meg noisy=0
+cbnd      vbn_detector 0      1
+xtwind    vdda 0 vbp vbn sense disch twin_pulse     discrat_detector
+vbpm      vbp_mirror   vbp    0
+vbnm      vbn_mirror   vbn    0
+.else
+rbpd      vbp_detector vbp    1meg noisy=0
+cbpd      vbp_detector 0      1
+rbnd      vbn_detector vbn    1meg noisy=0
+cbnd      vbn_detector 0      1
+xtwind    vdda 0 vbp vbn sense disch twin_pulse     discrat_detector
+rbpm      vbp_mirror   vbp    1meg noisy=0
+cbpm      vbp_mirror   0      1
+rbnm      vbn_mirror   vbn    1meg noisy=0
+cbnm      vbn_mirror   0      1
+xtwinm    vdda 0 vbp vbn twin_sink                  discrat_mirror
+vtwinm    twin_sink    0      0.3
+.endif
 
 * ------------------------------------------------------------------
 * Resistor noise check
@@ -200,6 +238,50 @@ setplot previous
 wrdata detector.txt onoise_spectrum inoise_spectrum
 
 * ------------------------------------------------------------------
+* Detector gain on the ramps
+* ------------------------------------------------------------------
+* SENSE runs through the trip at the slope of each pulse, and the gain
+* on the ramp is the fall of starve over the rise of SENSE while starve
+* passes from 60% to 40% of the supply. A first stage whose pole is slow against its
+* time in the linear region gains less on a ramp than at DC, and the
+* estimate then refers its noise through the ramp gain. starve falls
+* once through the ramp, so the points above a level count the steps to
+* it; a gain of -1 marks a ramp with no clean fall.
+let parasitic    = $capacitance_cx - 7.82e-12
+let slope_cref   = $current_reference / $capacitance_reference
+let slope_cx782  = $current / $capacitance_cx
+let slope_cx1179 = $current / (11.79e-12 + parasitic)
+let ramp_start   = $trip - 50m
+let ramp_end     = $trip + 50m
+let half_supply  = $supply / 2
+set slopes      = ( $&slope_cref $&slope_cx782 $&slope_cx1179 )
+set ramp_start  = "$&ramp_start"
+set ramp_end    = "$&ramp_end"
+set half_supply = "$&half_supply"
+set gains       = ( )
+foreach slope $slopes
+  let ramp_time = 100m / $slope
+  let ramp_step = ramp_time / 4000
+  set ramp_time = "$&ramp_time"
+  set ramp_step = "$&ramp_step"
+  alter @vholdx[pwl] = [ 0 $ramp_start $ramp_time $ramp_end ]
+  tran $ramp_step $ramp_time
+  let output = v(xdetector.starve)
+  let input  = v(sense)
+  let upper  = floor(mean(output gt 0.6 * $supply) * length(output))
+  let lower  = floor(mean(output gt 0.4 * $supply) * length(output))
+  let gain   = -1
+  if upper gt 0
+    if lower lt length(output)
+      if lower gt upper
+        let gain = (output[upper] - output[lower]) / (input[lower] - input[upper])
+      end
+    end
+  end
+  set gains = ( $gains $&gain )
+end
+
+* ------------------------------------------------------------------
 * Operating point for the post script
 * ------------------------------------------------------------------
 echo "supply = $supply"                                > operating.txt
@@ -213,6 +295,9 @@ echo "cx_bench = 7.82e-12"                            >> operating.txt
 echo "segment = $segment"                             >> operating.txt
 echo "rppd_density = $rppd_density"                   >> operating.txt
 echo "ideal_density = $ideal_density"                 >> operating.txt
+echo "gain_ramp_cref = $gains[1]"                     >> operating.txt
+echo "gain_ramp_cx782 = $gains[2]"                    >> operating.txt
+echo "gain_ramp_cx1179 = $gains[3]"                   >> operating.txt
 .endc
 
 .end

@@ -8,6 +8,10 @@ source [file join $here .. tcl noise.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set point    [measure::read_figures [file join $directory operating.txt]]
+if {![info exists env(SIGNOFF_TEMP)]} {
+    error "SIGNOFF_TEMP is not set, so kT/C has no temperature"
+}
+dict set point temperature $env(SIGNOFF_TEMP)
 set middle   [noise::read_spectrum [file join $directory current_middle.txt]]
 set high     [noise::read_spectrum [file join $directory current_high.txt]]
 set detector [noise::read_spectrum [file join $directory detector.txt]]

@@ -132,4 +132,4 @@ Each failure below was met in simulation of the schematic. The cause and the fix
    The planted detector fault first widened the detector cell with its pins still at their typed coordinates, so LVS found DISCH, SENSE, VBP and VBN on floating metal. The patched script now places every pin from the right-hand edge, as the devices are placed.
 
 6.5 Code noise above one LSB
-   The noise estimate gives 2 to 5.5 LSB rms of code noise for a single conversion, most of it the detector's input noise at the crossing. About three quarters of that noise power is the reference's noise reaching the starved inverter through its starving PMOS on VBP. It is not mended: the specification sets no noise limit, and the datasheet states the averaging that a 10-bit reading needs. Filtering VBP and VBN where they enter the detector is the fix in view.
+   The noise estimate gave 2.6 and 3.7 LSB rms of code noise for a single conversion at 7.82 and 11.79 pF at tt, quantisation and kT/C included, most of it the detector's input noise at the crossing. Quieting the reference's noise showed where it comes from (`make noise-variants`, tt, leaves extracted, on the circuits of commit 4e6b824). With a noiseless VBP and VBN at the detector the code noise at 11.79 pF fell only from 3.72 to 3.31 LSB, because the detector's own noise still gave 2.19 LSB and the mirror's share rose from 2.12 to 2.45 LSB once the detector's correlated kick on SENSE was gone. With the whole reference noiseless it fell to 2.63 LSB, the mirror's own devices then giving 1.41 LSB. Filtering the detector's bias alone could not reach one LSB. The cause is the charge of each pulse at a trip near 0.4 V together with a charging current of about 5.9 times shot noise, so the fix raises the trip and quiets both the current and the detector.

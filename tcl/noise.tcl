@@ -6,7 +6,8 @@ package provide discrat::noise 1.0
 
 namespace eval noise {
     namespace export read_spectrum power gain add_injected density_at window_variance \
-        resistor_silent pulse_width crossing_jitter lsb figures
+        resistor_silent pulse_width crossing_jitter lsb quantisation thermal_charge shot_floor \
+        ramp_factor figures
 
     # Points per decade below the linear grid and in the tail, linear
     # steps per period of the widest window span, and periods of the
@@ -20,6 +21,11 @@ namespace eval noise {
 
     # Segments of R1 in discrat_iref
     variable segments 36
+
+    # Count clock, elementary charge, Boltzmann's constant
+    variable clock     10e-9
+    variable electron  1.602176634e-19
+    variable boltzmann 1.380649e-23
 }
 
 # ------------------------------------------------------------------
@@ -342,6 +348,59 @@ proc noise::lsb {low high reference} {
     expr {(double($high) - $low) / $reference / 1024.0}
 }
 
+# Counter quantisation of a ratio, in ratio units. Each pulse starts on
+# a clock edge and ends at a time uniform over a period, so each count
+# carries 1/12 of a count squared; the reference count divides both.
+proc noise::quantisation {ratio reference_width} {
+    variable clock
+    foreach value [list $ratio $reference_width] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "quantisation needs a positive ratio and reference width: $ratio $reference_width"
+        }
+    }
+    set counts [expr {double($reference_width) / $clock}]
+    expr {sqrt((1.0 + $ratio * $ratio) / 12.0) / $counts}
+}
+
+# kT/C left on the sense node of each pulse when DISCH releases it, in
+# ratio units. Temperature in Celsius.
+proc noise::thermal_charge {ratio capacitance reference_capacitance trip temperature} {
+    variable boltzmann
+    foreach value [list $ratio $capacitance $reference_capacitance $trip] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "kT/C needs positive ratio, capacitances and trip voltage: $ratio $capacitance $reference_capacitance $trip"
+        }
+    }
+    if {![string is double -strict $temperature] || $temperature <= -273.15} {
+        error "kT/C needs a temperature in Celsius: $temperature"
+    }
+    set kt [expr {$boltzmann * ($temperature + 273.15)}]
+    expr {$ratio * sqrt($kt / $capacitance + $kt / $reference_capacitance) / $trip}
+}
+
+# Shot noise of the charge of both pulses, in ratio units: the floor of
+# a charging current whose noise factor is one.
+proc noise::shot_floor {ratio charge reference_charge} {
+    variable electron
+    foreach value [list $ratio $charge $reference_charge] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "shot floor needs a positive ratio and charges: $ratio $charge $reference_charge"
+        }
+    }
+    expr {$ratio * sqrt($electron / $charge + $electron / $reference_charge)}
+}
+
+# Factor on the detector's input noise when its ramp gain falls short of
+# its DC gain. A ramp gain above the DC gain counts as the DC gain.
+proc noise::ramp_factor {dc ramp} {
+    foreach value [list $dc $ramp] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "detector gains must be positive: DC $dc, ramp $ramp"
+        }
+    }
+    expr {max(1.0, double($dc) / $ramp)}
+}
+
 # ------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------
@@ -353,7 +412,8 @@ proc noise::figures {point middle high detector} {
     variable segments
 
     foreach name {supply trip starve current current_reference capacitance_cx
-                  capacitance_reference cx_bench segment rppd_density ideal_density} {
+                  capacitance_reference cx_bench segment rppd_density ideal_density
+                  temperature gain_ramp_cref gain_ramp_cx782 gain_ramp_cx1179} {
         if {![dict exists $point $name]} {
             error "operating point lacks $name"
         }
@@ -401,6 +461,11 @@ proc noise::figures {point middle high detector} {
         expr {$s / ($detector_gain * $detector_gain)}
     }]
     set detector_variance [window_variance $detector_frequencies $detector_psd {{1 0 0}}]
+    set ramp [dict create]
+    foreach label {cref cx782 cx1179} {
+        dict set ramp $label [ramp_factor $detector_gain [set gain_ramp_$label]]
+        lappend figures detector_ramp_gain_${label}_estimate [expr {[set gain_ramp_$label] / $detector_gain}]
+    }
     lappend figures detector_noise_estimate_nv_rthz \
         [expr {sqrt([density_at $detector_frequencies [power [dict get $detector inoise_spectrum]] 1e5]) * 1e9}]
     lappend figures detector_noise_estimate_uv [expr {sqrt($detector_variance) * 1e6}]
@@ -423,7 +488,7 @@ proc noise::figures {point middle high detector} {
         lassign [dict get $pulses $label] width slope
         set relative [window_variance $frequencies $current_psd [list [list [expr {1.0 / $current}] 0 $width]]]
         set mirror_jitter [expr {$width * sqrt($relative)}]
-        set crossing [crossing_jitter [expr {sqrt($detector_variance)}] $slope]
+        set crossing [crossing_jitter [expr {[dict get $ramp $label] * sqrt($detector_variance)}] $slope]
         dict set jitter $label [expr {hypot($mirror_jitter, $crossing)}]
         lappend figures jitter_${label}_estimate_ns [expr {[dict get $jitter $label] * 1e9}]
     }
@@ -434,6 +499,8 @@ proc noise::figures {point middle high detector} {
     # through its sample at each pulse's end. The two parts are added as
     # independent although both carry the reference's noise, because the
     # mean passes about 1/(2T) and the sample the detector's own band.
+    # The counter's quantisation and the kT/C of each release add to them
+    # as independent terms.
     foreach label {cx782 cx1179} {
         lassign [dict get $pulses $label] width slope
         set ratio [expr {$width / $reference_width}]
@@ -442,17 +509,26 @@ proc noise::figures {point middle high detector} {
             [list [expr {1.0 / $current}] [expr {$width / 2.0}] $width] \
             [list [expr {-1.0 / $current_reference}] [expr {$start + $reference_width / 2.0}] $reference_width]]
         set detector_windows [list \
-            [list [expr {1.0 / ($slope * $width)}] $width 0] \
-            [list [expr {-1.0 / ($reference_slope * $reference_width)}] [expr {$start + $reference_width}] 0]]
+            [list [expr {[dict get $ramp $label] / ($slope * $width)}] $width 0] \
+            [list [expr {-[dict get $ramp cref] / ($reference_slope * $reference_width)}] \
+                [expr {$start + $reference_width}] 0]]
         set mirror_part [expr {$ratio * sqrt([window_variance $frequencies $current_psd $current_windows])}]
         set detector_part [expr {$ratio * sqrt([window_variance $detector_frequencies $detector_psd $detector_windows])}]
-        set total [expr {hypot($mirror_part, $detector_part)}]
+        set quantisation_part [quantisation $ratio $reference_width]
+        set thermal_part [thermal_charge $ratio [expr {$current / $slope}] $capacitance_reference $trip $temperature]
+        set floor [shot_floor $ratio [expr {$width * $current}] [expr {$reference_width * $current_reference}]]
+        set analog [expr {hypot($mirror_part, $detector_part)}]
+        set total [expr {sqrt($analog ** 2 + $quantisation_part ** 2 + $thermal_part ** 2)}]
         set independent [expr {$ratio * hypot([dict get $jitter $label] / $width, [dict get $jitter cref] / $reference_width)}]
 
-        lappend figures ratio_noise_${label}_estimate_ppm [expr {$total / $ratio * 1e6}]
+        lappend figures ratio_noise_${label}_estimate_ppm [expr {$analog / $ratio * 1e6}]
         lappend figures code_noise_${label}_estimate_lsb [expr {$total / $lsb}]
         lappend figures code_noise_mirror_${label}_estimate_lsb [expr {$mirror_part / $lsb}]
         lappend figures code_noise_detector_${label}_estimate_lsb [expr {$detector_part / $lsb}]
+        lappend figures code_noise_quantisation_${label}_estimate_lsb [expr {$quantisation_part / $lsb}]
+        lappend figures code_noise_ktc_${label}_estimate_lsb [expr {$thermal_part / $lsb}]
+        lappend figures code_noise_floor_${label}_estimate_lsb [expr {$floor / $lsb}]
+        lappend figures charging_factor_${label}_estimate [expr {($mirror_part / $floor) ** 2}]
         lappend figures code_noise_independent_${label}_estimate_lsb [expr {$independent / $lsb}]
     }
     return $figures

@@ -200,6 +200,56 @@ test lsb-2 {widths in the wrong order fail} -body {
     noise::lsb 49e-6 33e-6 36e-6
 } -returnCodes error -match glob -result {LSB needs the 11.79 pF pulse longer*}
 
+# 1000 counts of reference, equal pulses: 1/12 count squared on each
+test quantisation-1 {one count over twelve on each pulse} -body {
+    near [noise::quantisation 1.0 10e-6] [expr {sqrt(2.0 / 12.0) / 1000.0}] 1e-9
+} -result 1
+
+test quantisation-2 {the transducer count weighs by the ratio} -body {
+    set low  [noise::quantisation 0.5 10e-6]
+    set high [noise::quantisation 2.0 10e-6]
+    list [near $low [expr {sqrt(1.25 / 12.0) / 1000.0}] 1e-9] [near $high [expr {sqrt(5.0 / 12.0) / 1000.0}] 1e-9]
+} -result {1 1}
+
+test quantisation-3 {garbled or zero width fails} -body {
+    list [catch {noise::quantisation 1.0 0}] [catch {noise::quantisation 1.0 1O}]
+} -returnCodes ok -result {1 1}
+
+test thermal-1 {kT/C of both releases at 27 C, over the trip} -body {
+    set kt [expr {1.380649e-23 * 300.15}]
+    near [noise::thermal_charge 1.0 10e-12 10e-12 0.5 27] [expr {sqrt(2 * $kt / 10e-12) / 0.5}] 1e-9
+} -result 1
+
+test thermal-2 {unequal capacitors in both orders, and the ratio} -body {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set expected [expr {1.5 * sqrt($kt / 5e-12 + $kt / 20e-12) / 0.5}]
+    list [near [noise::thermal_charge 1.5 5e-12 20e-12 0.5 27] $expected 1e-9] \
+         [near [noise::thermal_charge 1.5 20e-12 5e-12 0.5 27] $expected 1e-9]
+} -result {1 1}
+
+test thermal-3 {temperature in Celsius, not kelvin} -body {
+    set cold [noise::thermal_charge 1.0 10e-12 10e-12 0.5 -20]
+    set hot  [noise::thermal_charge 1.0 10e-12 10e-12 0.5 85]
+    near [expr {$hot / $cold}] [expr {sqrt(358.15 / 253.15)}] 1e-9
+} -result 1
+
+test thermal-4 {missing or impossible temperature fails} -body {
+    list [catch {noise::thermal_charge 1.0 1e-11 1e-11 0.5 {}}] \
+         [catch {noise::thermal_charge 1.0 1e-11 1e-11 0.5 -300}]
+} -result {1 1}
+
+test shot-1 {Poisson charge of both pulses} -body {
+    near [noise::shot_floor 1.0 1e-12 1e-12] [expr {sqrt(2 * 1.602176634e-19 / 1e-12)}] 1e-9
+} -result 1
+
+test shot-2 {negative charge fails} -body {
+    noise::shot_floor 1.0 -1e-12 1e-12
+} -returnCodes error -match glob -result {shot floor needs*}
+
+test ramp-1 {ramp gain short of DC gain scales the noise, above it counts as DC} -body {
+    list [noise::ramp_factor 60 30] [noise::ramp_factor 60 90] [catch {noise::ramp_factor 60 0}]
+} -result {2.0 1.0 1}
+
 # ------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------
@@ -209,7 +259,8 @@ test lsb-2 {widths in the wrong order fail} -body {
 proc point {args} {
     dict merge [dict create supply 1.2 trip 0.4 starve 0.61 current 1e-7 current_reference 1e-7 \
         capacitance_cx 8.37e-12 capacitance_reference 9e-12 cx_bench 7.82e-12 \
-        segment 50000 rppd_density 2.87e-8 ideal_density 2.87e-8] $args
+        segment 50000 rppd_density 2.87e-8 ideal_density 2.87e-8 temperature 27 \
+        gain_ramp_cref 1e6 gain_ramp_cx782 1e6 gain_ramp_cx1179 1e6] $args
 }
 
 proc spectra {} {
@@ -311,6 +362,49 @@ test figures-7 {current windows are the two pulses, a gap apart} -body {
     set expected [expr {$transducer / $reference * sqrt(1e-24) * $shapes / 1e-7 / $lsb}]
     near [dict get $figures code_noise_mirror_cx1179_estimate_lsb] $expected
 } -result 1
+
+# A flat current noise of 2qI: the mirror part equals the shot floor and
+# the charging factor is one.
+test figures-9 {shot-noise current gives a charging factor of one} -body {
+    set q 1.602176634e-19
+    set frequencies {0.1 1 10 100 1e3 1e4 1e5 1e6 1e7 1e8 1e9}
+    set density [expr {sqrt(2 * $q * 1e-7)}]
+    set current [dict create frequency $frequencies \
+        onoise_spectrum [lmap f $frequencies {set density}] inoise_spectrum [lmap f $frequencies {expr 1.0}]]
+    set figures [noise::figures [point] $current $current [floor]]
+    list [near [dict get $figures charging_factor_cx1179_estimate] 1.0 0.01] \
+         [near [dict get $figures code_noise_mirror_cx1179_estimate_lsb] \
+               [dict get $figures code_noise_floor_cx1179_estimate_lsb] 0.005]
+} -result {1 1}
+
+test figures-10 {quantisation and kT/C of the bench point} -body {
+    set figures [noise::figures [point] [floor] [floor] [floor]]
+    set reference [expr {9e-12 * 0.4 / 1e-7}]
+    set transducer [expr {12.34e-12 * 0.4 / 1e-7}]
+    set ratio [expr {$transducer / $reference}]
+    set lsb [expr {3.97e-12 * 0.4 / 1e-7 / $reference / 1024}]
+    set quantisation [expr {sqrt((1 + $ratio ** 2) / 12.0) * 10e-9 / $reference / $lsb}]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set thermal [expr {$ratio * sqrt($kt / 12.34e-12 + $kt / 9e-12) / 0.4 / $lsb}]
+    list [near [dict get $figures code_noise_quantisation_cx1179_estimate_lsb] $quantisation] \
+         [near [dict get $figures code_noise_ktc_cx1179_estimate_lsb] $thermal] \
+         [near [dict get $figures code_noise_cx1179_estimate_lsb] [expr {hypot($quantisation, $thermal)}] 0.01]
+} -result {1 1 1}
+
+test figures-11 {a ramp gain of half the DC gain doubles the detector part} -body {
+    lassign [spectra] current detector
+    set full [noise::figures [point] $current $current $detector]
+    set half [noise::figures [point gain_ramp_cref 30 gain_ramp_cx782 30 gain_ramp_cx1179 30] $current $current $detector]
+    list [near [dict get $half code_noise_detector_cx1179_estimate_lsb] \
+               [expr {2 * [dict get $full code_noise_detector_cx1179_estimate_lsb]}]] \
+         [near [dict get $half detector_ramp_gain_cx1179_estimate] 0.5]
+} -result {1 1}
+
+test figures-12 {missing ramp gain or temperature fails} -body {
+    lassign [spectra] current detector
+    list [catch {noise::figures [dict remove [point] gain_ramp_cx782] $current $current $detector} message] $message \
+         [catch {noise::figures [dict remove [point] temperature] $current $current $detector}]
+} -result {1 {operating point lacks gain_ramp_cx782} 1}
 
 test figures-8 {detector without gain fails} -body {
     set detector [dict replace [floor] onoise_spectrum {0 1e-20}]
