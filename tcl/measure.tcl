@@ -157,6 +157,16 @@ proc measure::ratio_error {nx nref cx {pin 0.5e-12} {reference 9e-12}} {
     return [expr {((double($nx) / $nref) / $ideal - 1.0) * 100.0}]
 }
 
+# Energy of one conversion in pJ, from its mean current in uA, the
+# supply in V and its time in us.
+proc measure::energy {current supply time} {
+    check_numbers inputs [list $current $supply $time]
+    if {$current <= 0 || $supply <= 0 || $time <= 0} {
+        error "current, supply and time must be positive: $current $supply $time"
+    }
+    return [expr {double($current) * $supply * $time}]
+}
+
 # ------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------

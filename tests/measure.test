@@ -176,4 +176,12 @@ test common-4 {equal pulses fail} -body {
     measure::common_capacitance 1.0 9e-12 9e-12
 } -returnCodes error -match glob -result {equal pulses*}
 
+test energy-1 {mean current times supply times conversion time} -body {
+    near [measure::energy 0.61 1.2 89.6] 65.5872 1e-12
+} -result 1
+
+test energy-2 {zero time and garbled current fail} -body {
+    list [catch {measure::energy 0.61 1.2 0}] [catch {measure::energy 0.6l 1.2 89.6}]
+} -result {1 1}
+
 cleanupTests
