@@ -16,7 +16,7 @@ T {VBP unit, long L for matching} -10 -380 0 0 0.18 0.18 {}
 T {VBP unit, diode on the follower branch} 330 -380 0 0 0.18 0.18 {}
 T {wide follower, VGS2 below VGS1} -200 -200 0 0 0.18 0.18 {}
 T {about 1.9 MOhm, 36 segments of 100 um} -220 20 0 0 0.18 0.18 {}
-T {VBN unit} 330 -20 0 0 0.18 0.18 {}
+T {VBN unit, long L raises VGS1 and the trip} 330 -20 0 0 0.18 0.18 {}
 T {loop test point, opened in the refloop testbench} 470 -240 0 0 0.18 0.18 {}
 T {about 0.5 pF, sets the dominant pole} 580 -120 0 0 0.18 0.18 {}
 T {two long devices in series keep the\nrunning current of the sense pull-up\nbelow 30 nA at fast} 850 -380 0 0 0.18 0.18 {}
@@ -51,7 +51,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M1
-l=5u
+l=20u
 w=0.5u
 ng=1
 m=1
