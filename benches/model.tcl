@@ -16,7 +16,7 @@ proc figure {name value} {
 # signoff quotes, after Tcl's trace.
 if {[catch {
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set"
         }
@@ -39,6 +39,13 @@ if {[catch {
     set points       64
     set low_pf       7.82
     set high_pf      11.79
+
+    # The fixture ramps end 0.2 V under the supply, above the trip at
+    # every corner and inside the mirror's saturated range.
+    if {![string is double -strict $env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not a number: $env(SIGNOFF_VDD)"
+    }
+    set top_v [format %.3f [expr {$env(SIGNOFF_VDD) - 0.2}]]
 
     # ------------------------------------------------------------------
     # Decks
@@ -120,7 +127,7 @@ if {[catch {
     # ------------------------------------------------------------------
     set started [clock milliseconds]
 
-    write_deck static model_static.sp [list @RATES@ $ramp_rates @SLOW@ $slow_rate]
+    write_deck static model_static.sp [list @RATES@ $ramp_rates @SLOW@ $slow_rate @TOP@ $top_v]
     set outputs {threshold.txt}
     foreach selected {1 2 3} {
         lappend outputs current_$selected.txt
@@ -232,7 +239,7 @@ if {[catch {
     set real_delays [lmap crossing $real_crossings fall $real_falls {expr {$fall - $crossing}}]
 
     set start_v [expr {$vth - 0.1}]
-    write_deck ramps model_ramps.sp [list @RATES@ $slopes @START@ $start_v]
+    write_deck ramps model_ramps.sp [list @RATES@ $slopes @START@ $start_v @TOP@ $top_v]
     simulate ramps [lmap k {1 2 3 4 5} {set k ramp_$k.txt}]
     set ideal_delays {}
     foreach k {1 2 3 4 5} {

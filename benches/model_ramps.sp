@@ -10,7 +10,7 @@ Discrat model block runs: detector on ideal ramps
 .include $ROOT/benches/model_blocks.sp
 
 .param vlow   = 0.3
-.param vhigh  = 0.62
+.param vhigh  = @TOP@
 .param tstart = 3u
 .param tramp  = 40u
 
@@ -29,7 +29,7 @@ alterparam vlow = @START@
 let run = 0
 foreach rate @RATES@
   let run = run + 1
-  let duration = (0.62 - @START@) / $rate
+  let duration = (@TOP@ - @START@) / $rate
   let stepsize = 0.05e-3 / $rate
   let finish = duration + 3e-6
   alterparam tramp = $&duration

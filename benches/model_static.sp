@@ -20,7 +20,7 @@ Discrat model block runs: current, capacitance and trip voltage
 .param follow_cref = 0
 .param follow_cchk = 0
 .param vlow   = 0
-.param vhigh  = 0.62
+.param vhigh  = @TOP@
 .param tstart = 100n
 .param tramp  = 10u
 
@@ -57,13 +57,13 @@ foreach selected 1 2 3
     alterparam testpin = 1
   end
   reset
-  dc vsense 0 0.62 0.01
+  dc vsense 0 @TOP@ 0.01
   wrdata current_{$selected}.txt i(vsense) vmmir#branch egcx#branch egcref#branch egcchk#branch
   destroy all
 
   * Two ramps, so that the charge of the DC current can be removed
   foreach rate @RATES@
-    let duration = 0.62 / $rate
+    let duration = @TOP@ / $rate
     let stepsize = duration / 1000
     let finish = duration + 100e-9
     alterparam tramp = $&duration
@@ -78,7 +78,7 @@ end
 * Trip voltage from a slow ramp, transducer selected
 * ------------------------------------------------------------------
 * SENSE sits at 0.2 V while DISCH clears the latch, then ramps at
-* @SLOW@ V/s to 0.62 V, above the trip voltage at every corner. A step
+* @SLOW@ V/s to @TOP@ V, above the trip voltage at every corner. A step
 * of 0.05 mV bounds the error, because the latch flips within one step.
 alterparam dischlow = 0
 alterparam release = 2u
@@ -89,7 +89,7 @@ alterparam mode = 0
 alterparam testpin = 0
 alterparam vlow = 0.2
 alterparam tstart = 3u
-let duration = 0.42 / @SLOW@
+let duration = (@TOP@ - 0.2) / @SLOW@
 let stepsize = 0.05e-3 / @SLOW@
 let finish = duration + 3e-6
 alterparam tramp = $&duration
