@@ -7,7 +7,7 @@ package provide discrat::noise 1.0
 namespace eval noise {
     namespace export read_spectrum power gain add_injected density_at window_variance \
         resistor_silent pulse_width crossing_jitter lsb quantisation thermal_charge shot_floor \
-        ramp_factor figures
+        ramp_factor effective_resolution step_energy figures
 
     # Points per decade below the linear grid and in the tail, linear
     # steps per period of the widest window span, and periods of the
@@ -401,6 +401,22 @@ proc noise::ramp_factor {dc ramp} {
     expr {max(1.0, double($dc) / $ramp)}
 }
 
+# Effective resolution of the 10-bit code from its noise in LSB rms
+proc noise::effective_resolution {code_noise} {
+    if {![string is double -strict $code_noise] || $code_noise <= 0} {
+        error "effective resolution needs a positive code noise: $code_noise"
+    }
+    expr {10.0 - log(double($code_noise)) / log(2.0)}
+}
+
+# Energy of one conversion over 2^ER conversion steps
+proc noise::step_energy {energy resolution} {
+    if {![string is double -strict $energy] || $energy <= 0 || ![string is double -strict $resolution]} {
+        error "step energy needs a positive energy and a resolution: $energy $resolution"
+    }
+    expr {double($energy) / pow(2.0, $resolution)}
+}
+
 # ------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------
@@ -523,6 +539,7 @@ proc noise::figures {point middle high detector} {
 
         lappend figures ratio_noise_${label}_estimate_ppm [expr {$analog / $ratio * 1e6}]
         lappend figures code_noise_${label}_estimate_lsb [expr {$total / $lsb}]
+        lappend figures resolution_${label}_estimate_bits [effective_resolution [expr {$total / $lsb}]]
         lappend figures code_noise_mirror_${label}_estimate_lsb [expr {$mirror_part / $lsb}]
         lappend figures code_noise_detector_${label}_estimate_lsb [expr {$detector_part / $lsb}]
         lappend figures code_noise_quantisation_${label}_estimate_lsb [expr {$quantisation_part / $lsb}]

@@ -201,6 +201,26 @@ test lsb-2 {widths in the wrong order fail} -body {
 } -returnCodes error -match glob -result {LSB needs the 11.79 pF pulse longer*}
 
 # 1000 counts of reference, equal pulses: 1/12 count squared on each
+test resolution-1 {one LSB of noise leaves ten bits} -body {
+    list [near [noise::effective_resolution 1.0] 10.0 1e-12] \
+         [near [noise::effective_resolution 2.0] 9.0 1e-12] \
+         [near [noise::effective_resolution 0.5] 11.0 1e-12]
+} -result {1 1 1}
+
+test resolution-2 {zero, negative or garbled noise fails} -body {
+    list [catch {noise::effective_resolution 0}] [catch {noise::effective_resolution -1}] \
+         [catch {noise::effective_resolution 1,5}] [catch {noise::effective_resolution {}}]
+} -result {1 1 1 1}
+
+test step-energy-1 {energy over 2^ER steps} -body {
+    list [near [noise::step_energy 100e-12 10.0] [expr {100e-12 / 1024.0}] 1e-12] \
+         [near [noise::step_energy 100e-12 9.0] [expr {100e-12 / 512.0}] 1e-12]
+} -result {1 1}
+
+test step-energy-2 {zero energy or a garbled resolution fails} -body {
+    list [catch {noise::step_energy 0 10}] [catch {noise::step_energy 1e-12 ten}]
+} -result {1 1}
+
 test quantisation-1 {one count over twelve on each pulse} -body {
     near [noise::quantisation 1.0 10e-6] [expr {sqrt(2.0 / 12.0) / 1000.0}] 1e-9
 } -result 1
