@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Unit side, equal to w and l in the schematic (0.01 um steps keep
 # the plate edges on the 5 nm grid)
-set side 25.51
+set side 25.40
 set unit [device cap_cmim w $side l $side]
 
 begin_cell discrat_caparray
@@ -22,20 +22,20 @@ proc um {value} {
 # Bottom plates overhang the MIM by 0.6 um. Columns leave 4.6 um of
 # MIM gap and rows a 3.5 um channel between bottom plates, room for
 # a grounded TopMetal1 shield between every two top plates and for
-# the strap and landing under each unit.
+# the strap and landing under each unit. The left column of dummies
+# stands at the cell edge, because the trunks and pins run under it.
 set half    [expr {$side / 2.0}]
 set plate   [expr {$half + 0.6}]
 set pitch_x [expr {$side + 4.6}]
 set channel 3.5
 set pitch_y [expr {2 * $plate + $channel}]
 
-set margin  6.0
 set rail    2.0
-set x0 [expr {$margin + $plate}]
+set x0 $plate
 set y0 [expr {$rail + $channel + $plate}]
 set columns 7
 set rows    5
-set width  [expr {$margin + ($columns - 1) * $pitch_x + 2 * $plate}]
+set width  [expr {($columns - 1) * $pitch_x + 2 * $plate}]
 set height [expr {$rail + $channel + ($rows - 1) * $pitch_y + 2 * $plate}]
 
 proc column_x {column} {
@@ -46,6 +46,12 @@ proc column_x {column} {
 proc row_y {row} {
     global y0 pitch_y
     return [expr {$y0 + $row * $pitch_y}]
+}
+
+# Landing line of a row, in the middle of the channel below it
+proc landing_y {row} {
+    global plate channel
+    return [expr {[row_y $row] - $plate - $channel / 2.0}]
 }
 
 # Rows from the bottom. The outer ring is dummies; the 5 by 3 core
@@ -64,11 +70,16 @@ set plan {
 
 # Every unit has the same TopMetal1 strap, 1.64 um wide, leaving the
 # top plate downwards into the channel, and the same TopVia1 onto a
-# Metal5 landing 1.0 um below its own bottom plate. Dummy landings
-# join their own bottom plate, so both plates sit on VSS. Magic's own
-# check flags MIM.e where a strap crosses its MIM edge, because the
-# strap lies in this cell and the MIM contact in the device cell; the
-# kit deck passes it.
+# Metal5 landing in the middle of the channel. Dummy landings join
+# their own bottom plate, so both plates sit on VSS. Magic's own check
+# flags MIM.e where a strap crosses its MIM edge, because the strap
+# lies in this cell and the MIM contact in the device cell; the kit
+# deck passes it.
+#
+# A CREF landing drops and a CCHK landing rises by the same Metal4
+# stub to its own Metal3 bus. The two buses lie the same 0.75 um
+# inside the bottom plates on either side of the channel, so both
+# nets see the same layers and the same Metal5 above them.
 set bus_offset 2.5
 
 proc unit_cell {kind column row} {
@@ -78,7 +89,7 @@ proc unit_cell {kind column row} {
     place $unit $x $y
 
     set plate_bottom [expr {$y - $plate}]
-    set landing [expr {$plate_bottom - 1.5}]
+    set landing [landing_y $row]
     rect metal6 [um [expr {$x - 0.82}]] [um [expr {$landing - 0.63}]] \
         [um [expr {$x + 0.82}]] [um [expr {$y - $half + 1.0}]]
     rect metal5 [um [expr {$x - 0.5}]] [um [expr {$landing - 0.5}]] \
@@ -92,27 +103,17 @@ proc unit_cell {kind column row} {
         return
     }
 
-    # Landing down to the bus: CREF on Metal3 below, CCHK on Metal2
-    # above, with Metal4 stubs of one length for both
-    rect via4 [um [expr {$x - 0.1}]] [um [expr {$landing - 0.1}]] \
-        [um [expr {$x + 0.1}]] [um [expr {$landing + 0.1}]]
     if {$kind eq "R"} {
         set bus [expr {$landing - $bus_offset}]
     } else {
         set bus [expr {$landing + $bus_offset}]
     }
-    set low  [expr {min($landing, $bus)}]
-    set high [expr {max($landing, $bus)}]
-    rect metal4 [um [expr {$x - 0.2}]] [um [expr {$low - 0.25}]] \
-        [um [expr {$x + 0.2}]] [um [expr {$high + 0.25}]]
+    rect via4 [um [expr {$x - 0.1}]] [um [expr {$landing - 0.1}]] \
+        [um [expr {$x + 0.1}]] [um [expr {$landing + 0.1}]]
+    rect metal4 [um [expr {$x - 0.2}]] [um [expr {min($landing, $bus) - 0.25}]] \
+        [um [expr {$x + 0.2}]] [um [expr {max($landing, $bus) + 0.25}]]
     rect via3 [um [expr {$x - 0.1}]] [um [expr {$bus - 0.1}]] \
         [um [expr {$x + 0.1}]] [um [expr {$bus + 0.1}]]
-    if {$kind eq "K"} {
-        rect metal3 [um [expr {$x - 0.25}]] [um [expr {$bus - 0.25}]] \
-            [um [expr {$x + 0.25}]] [um [expr {$bus + 0.25}]]
-        rect via2 [um [expr {$x - 0.1}]] [um [expr {$bus - 0.1}]] \
-            [um [expr {$x + 0.1}]] [um [expr {$bus + 0.1}]]
-    }
 }
 
 set row 0
@@ -162,14 +163,14 @@ for {set column 0} {$column < $columns - 1} {incr column} {
     rect via5 [um [expr {$x - 0.31}]] [um [expr {[row_y 0] - 0.31}]] \
         [um [expr {$x + 0.31}]] [um [expr {[row_y 0] + 0.31}]]
     for {set row 1} {$row < $rows} {incr row} {
-        foreach y [list [row_y $row] [expr {[row_y $row] - $plate - $channel / 2.0}]] {
+        foreach y [list [row_y $row] [landing_y $row]] {
             rect via5 [um [expr {$x - 0.31}]] [um [expr {$y - 0.31}]] \
                 [um [expr {$x + 0.31}]] [um [expr {$y + 0.31}]]
         }
     }
 }
 for {set row 1} {$row < $rows} {incr row} {
-    set y [expr {[row_y $row] - $plate - 1.75}]
+    set y [landing_y $row]
     for {set column 0} {$column < $columns - 1} {incr column} {
         set x1 [expr {[column_x $column] + 2.47}]
         set x2 [expr {[column_x [expr {$column + 1}]] - 2.47}]
@@ -177,62 +178,104 @@ for {set row 1} {$row < $rows} {incr row} {
     }
 }
 
-# VSS rail on Metal2 with a Metal5 strip over it, stacked vias
-set left $margin
-rect metal5 [um $left] 0 [um $width] $rail
-rect metal4 [um $left] 0 [um $width] $rail
-rect metal3 [um $left] 0 [um $width] $rail
-rect via4 [um [expr {$left + 0.4}]] 0.4 [um [expr {$width - 0.4}]] 0.6
-rect via3 [um [expr {$left + 0.4}]] 0.9 [um [expr {$width - 0.4}]] 1.1
-rect via2 [um [expr {$left + 0.4}]] 1.4 [um [expr {$width - 0.4}]] 1.6
+# ------------------------------------------------------------------
+# TopMetal2 cover
+# ------------------------------------------------------------------
+
+# One grounded TopMetal2 strip over each column, so that no strap or
+# fill tile above the array can load one unit more than another. The
+# strips stop 5.2 um apart over the shield lines: TM2.bR asks 5 um
+# between long wide lines, and no strip may pass 30 um without a slit
+# (Slt.c). The kit's fillers keep 3 um from drawn TopMetal2, so no
+# tile fits in a gap or within 3 um of the cover. Each strip is held
+# at VSS by TopVia2 on the top plates of its two end dummies.
+set cover_gap 5.2
+set strip [expr {$pitch_x - $cover_gap}]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    rect metal7 [um [expr {$x - $strip / 2.0}]] 0 [um [expr {$x + $strip / 2.0}]] [um $height]
+    foreach row [list 0 [expr {$rows - 1}]] {
+        set y [row_y $row]
+        rect via6 [um [expr {$x - 0.95}]] [um [expr {$y - 0.95}]] \
+            [um [expr {$x + 0.95}]] [um [expr {$y + 0.95}]]
+    }
+}
+
+# ------------------------------------------------------------------
+# VSS rail and substrate tie
+# ------------------------------------------------------------------
+
+# Metal2 to Metal5 over a p+ tie along the bottom edge, so the array
+# holds its own substrate at VSS
+rect metal5 0 0 [um $width] $rail
+rect metal4 0 0 [um $width] $rail
+rect metal3 0 0 [um $width] $rail
+rect via4 0.4 0.4 [um [expr {$width - 0.4}]] 0.6
+rect via3 0.4 0.9 [um [expr {$width - 0.4}]] 1.1
+rect via2 0.4 1.4 [um [expr {$width - 0.4}]] 1.6
+rect metal1 0 0 [um $width] 1.4
+rect psd 0.2 0.3 [um [expr {$width - 0.2}]] 0.7
+rect psc 0.3 0.4 [um [expr {$width - 0.3}]] 0.6
+rect via1 0.4 0.95 [um [expr {$width - 0.4}]] 1.15
 pin VSS 3 metal2 0 0 [um $width] $rail
 
 # ------------------------------------------------------------------
-# Buses to the left edge
+# Buses, trunks and pins
 # ------------------------------------------------------------------
 
-# CREF runs on Metal3 to an outer trunk, CCHK on Metal2 to an inner
-# one, so neither crosses the other on one layer. The buses lie 2.5 um
-# either side of the landings, under the bottom plates, which keeps
-# CREF to CCHK below 2 fF. CREF buses run the full array width so that
-# both nets carry about the same bus capacitance per unit (8 to 9 fF).
-set cref_trunk {0.6 1.4}
-set cchk_trunk {4.4 5.0}
+# Buses on Metal3 join each row's units of one net and trunks on
+# Metal4 join the rows: CREF's under the left column of dummies, CCHK's
+# between the first two columns of the core, so that the trunks only
+# cross the other net's buses at right angles. The row-1 buses run on
+# to the left edge as the pins. CREF has three buses for nine units
+# and CCHK two for four, so the CREF buses run on past the last CREF
+# unit into the dummy column: their end is set from the extracted
+# array to give both nets the same wiring per unit.
+set cref_trunk [expr {[column_x 0] - 8.0}]
+set cchk_trunk [expr {[column_x 1] + $pitch_x / 2.0}]
+set cref_end   [expr {[column_x 6] + 7.0}]
+set cchk_end   [expr {[column_x 4] + 0.2}]
+
+proc bus {y x1 x2} {
+    rect metal3 [um $x1] [um [expr {$y - 0.2}]] [um $x2] [um [expr {$y + 0.2}]]
+}
+
+proc trunk {x y1 y2} {
+    rect metal4 [um [expr {$x - 0.3}]] [um [expr {$y1 - 0.3}]] \
+        [um [expr {$x + 0.3}]] [um [expr {$y2 + 0.3}]]
+    foreach y [list $y1 $y2] {
+        rect via3 [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
+            [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    }
+}
+
 set cref_rows {}
 set cchk_rows {}
 set row 0
 foreach line $plan {
-    set landing [expr {[row_y $row] - $plate - 1.5}]
     if {"R" in $line} {
-        set y [expr {$landing - $bus_offset}]
-        rect metal3 [lindex $cref_trunk 0] [um [expr {$y - 0.2}]] \
-            [um [expr {[column_x [expr {$columns - 1}]] + 0.25}]] [um [expr {$y + 0.2}]]
-        lappend cref_rows $y
+        lappend cref_rows [expr {[landing_y $row] - $bus_offset}]
     }
     if {"K" in $line} {
-        set y [expr {$landing + $bus_offset}]
-        set last [lindex [lsearch -all $line K] end]
-        rect metal2 [lindex $cchk_trunk 0] [um [expr {$y - 0.2}]] \
-            [um [expr {[column_x $last] + 0.25}]] [um [expr {$y + 0.2}]]
-        lappend cchk_rows $y
+        lappend cchk_rows [expr {[landing_y $row] + $bus_offset}]
     }
     incr row
 }
 
-set cref_low  [expr {[tcl::mathfunc::min {*}$cref_rows] - 0.2}]
-set cref_high [expr {[tcl::mathfunc::max {*}$cref_rows] + 0.2}]
-set cchk_low  [expr {[tcl::mathfunc::min {*}$cchk_rows] - 0.2}]
-set cchk_high [expr {[tcl::mathfunc::max {*}$cchk_rows] + 0.2}]
-rect metal3 [lindex $cref_trunk 0] [um $cref_low] [lindex $cref_trunk 1] [um $cref_high]
-rect metal2 [lindex $cchk_trunk 0] [um $cchk_low] [lindex $cchk_trunk 1] [um $cchk_high]
+foreach {rows_of_net trunk_x end} [list $cref_rows $cref_trunk $cref_end $cchk_rows $cchk_trunk $cchk_end] {
+    set first [lindex $rows_of_net 0]
+    bus $first 0 $end
+    foreach y [lrange $rows_of_net 1 end] {
+        bus $y [expr {$trunk_x - 0.3}] $end
+        trunk $trunk_x $first $y
+    }
+}
 
-# Pins at mid height, CCHK passing under the CREF trunk
-set middle [row_y 2]
-set cref_pin [expr {$middle - 1.5}]
-set cchk_pin [expr {$middle + 1.5}]
-pin CREF 1 metal2 0 [um [expr {$cref_pin - 0.4}]] 1.4 [um [expr {$cref_pin + 0.4}]]
-rect via2 0.9 [um [expr {$cref_pin - 0.1}]] 1.1 [um [expr {$cref_pin + 0.1}]]
-pin CCHK 2 metal2 0 [um [expr {$cchk_pin - 0.3}]] 1.4 [um [expr {$cchk_pin + 0.3}]]
-rect metal2 1.4 [um [expr {$cchk_pin - 0.3}]] [lindex $cchk_trunk 1] [um [expr {$cchk_pin + 0.3}]]
+set cref_pin [lindex $cref_rows 0]
+set cchk_pin [lindex $cchk_rows 0]
+foreach {name index y} [list CREF 1 $cref_pin CCHK 2 $cchk_pin] {
+    pin $name $index metal2 0 [um [expr {$y - 0.25}]] 0.8 [um [expr {$y + 0.25}]]
+    rect via2 0.3 [um [expr {$y - 0.1}]] 0.5 [um [expr {$y + 0.1}]]
+}
 
 finish_cell discrat_caparray
