@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# discrat_switch.tcl   Discharge, select and ground switch layout
+# discrat_switch.tcl   Discharge, select, ground switches and CX entry
 # ------------------------------------------------------------------
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -9,146 +9,272 @@ proc stub {x y l side} {
     hwire metal2 $y [strip $x $l $side] [column $x $l $side]
 }
 
+# Via stack from a Metal1 track up to Metal3
+proc rise {x y} {
+    area metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+}
 
-# The logic NMOS get their gate pad 0.34 um out, because the default
-# 0.22 um leaves it too close to the source and drain metal.
-set gate_n  [device sg13_lv_nmos w 1 l 0.3 topc 0 botc 1]
-set gate_p  [device sg13_lv_pmos w 2 l 0.3 topc 0 botc 1]
+# Strips wired on Metal2 alone lengthened on Metal1 to its minimum area
+proc strips {x y} {
+    foreach side {-1 1} {
+        set centre [strip $x 0.13 $side]
+        area metal1 [expr {$centre - 0.15}] [expr {$y - 0.19}] [expr {$centre + 0.15}] [expr {$y + 0.25}]
+    }
+}
+
+# The small NMOS get their gate pad further out, because the default
+# 0.22 um leaves it too close to the source and drain metal: 0.34 um
+# for w = 0.4 um and 0.38 um for w = 0.3 um.
+set pass_n  [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.34]
+set hold_n  [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
+set pass_p  [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
+set clamp_p [device dpantenna w 0.78 l 2]
+set entry   [device rppd w 2 l 2 bar 0]
 set logic_n [device sg13_lv_nmos w 0.5 l 0.13 topc 1 botc 0 gate_to_polycont 0.34]
 set inv_p   [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
 set nor_p   [device sg13_lv_pmos w 2 l 0.13 topc 0 botc 1]
 
 begin_cell discrat_switch
 
-set width  19.9
-set height 19.3
+set width  27.0
+set height 26.2
+set logic  19.9
 
-# Rows at channel centres
+# Logic rows at channel centres, logic channel
 set lnrow 1.8
 set lprow 5.4
-set nrow  12.2
-set prow  14.6
-
-# Tracks: logic channel, control channel, capacitor channel
 set l1 2.8
 set l2 3.25
 set l3 3.7
-set c1 8.3
-set c2 8.75
-set c3 9.2
-set c4 9.65
-set jog 10.5
-set capa 16.2
-set capb 16.95
-set sense 17.7
+
+# Control tracks between the decode and the switches
+set t0 8.3
+set t1 8.75
+set t2 9.2
+set t3 9.65
+set t4 10.1
+set t5 10.55
+
+# Switch slices: NMOS rows, PMOS row, diode, guard ring boxes
+set ring_n  12.4
+set row_c   13.4
+set row_g   14.9
+set row_s   16.4
+set ring_nt 17.4
+set ring_p  18.5
+set row_p   19.8
+set row_d   20.5
+set ring_pt 22.5
+
+# Capacitor tracks and SENSE strap on Metal3
+set cchk_track 23.3
+set cref_track 23.9
+set sense_track 24.5
 
 # ------------------------------------------------------------------
-# Rails, wells and ties
+# Rails
 # ------------------------------------------------------------------
-# VSS at the bottom and VDDA at the top, each with a second rail
-# inside: VDDA over the logic PMOS and VSS under the switch NMOS.
+# VSS at the bottom edge and VDDA at the top, each full width; an
+# inner VDDA rail over the logic PMOS and an inner VSS rail under the
+# switch slices
 area metal1 0 0 $width 1.0
-area metal1 0 6.9 $width 7.9
-area metal1 0 10.0 $width 11.0
-area metal1 0 18.3 $width $height
-area nwell 0 4.0 $width 8.0
-area nwell 0 13.25 $width $height
 area psd 0.2 0.3 [expr {$width - 0.2}] 0.7
 area psc 0.3 0.4 [expr {$width - 0.3}] 0.6
-area nsd 0.5 7.2 [expr {$width - 0.5}] 7.6
-area nsc 0.6 7.3 [expr {$width - 0.6}] 7.5
-area psd 0.2 10.3 [expr {$width - 0.2}] 10.7
-area psc 0.3 10.4 [expr {$width - 0.3}] 10.6
-area nsd 0.5 18.6 [expr {$width - 0.5}] 19.0
-area nsc 0.6 18.7 [expr {$width - 0.6}] 18.9
+area metal1 0 6.9 $logic 7.9
+area nwell 0 4.0 $logic 8.0
+area nsd 0.5 7.2 [expr {$logic - 0.5}] 7.6
+area nsc 0.6 7.3 [expr {$logic - 0.6}] 7.5
+area metal1 0 11.0 $width 11.8
+area psd 0.2 11.2 [expr {$width - 0.2}] 11.6
+area psc 0.3 11.3 [expr {$width - 0.3}] 11.5
+area metal1 0 [expr {$height - 1.0}] $width $height
 
-# Inner rails strapped to the edge rails, VDDA across the CX track
-vwire metal2 19.5 0.65 10.3
-via via1 19.5 0.8
-via via1 19.5 10.15
-area metal2 1.45 7.6 1.75 18.6
-via via1 1.6 7.75
-via via1 1.6 18.45
+# Inner VSS rail down to the edge rail on Metal2; inner VDDA rail up
+# to the top rail on Metal3 at the left edge, over the CX pin
+vwire metal2 19.7 0.65 11.55
+via via1 19.7 0.8
+via via1 19.7 11.4
+rise 0.3 7.4
+vwire metal3 0.3 7.25 [expr {$height - 0.35}]
+rise 0.3 [expr {$height - 0.5}]
 
 # ------------------------------------------------------------------
-# Switch row: discharge gate, then select and ground switch per capacitor
+# Switch slices
 # ------------------------------------------------------------------
-# Every gate has SENSE on its left strip and the capacitor on its
-# right, PMOS over NMOS, so the three select gates are drawn alike
-# and their SENSE links rise side by side to one strap. Each ground
-# switch sits right of its select gate and shares the capacitor strip.
-set units {4.3 {} 6.3 7.9 10.4 12.0 14.0 15.6}
-foreach {x ground} $units {
-    put $gate_n $x $nrow bottom
-    put $gate_p $x $prow bottom
-    foreach y [list $nrow $prow] {
-        stub $x $y 0.3 -1
-        stub $x $y 0.3 1
+# One slice for each capacitor node (CX, CREF, CCHK), all drawn
+# alike so that the three nodes carry the same devices, the same
+# parasitics and the same leakage. Each slice holds its NMOS in a p+
+# ring to VSS: the select stack (top row, SENSE on the right), the
+# ground stack and the grounded-gate clamp stack, every stack with the
+# node on its left strip. Above, in an n-well ringed by n+ to VDDA,
+# stand the select PMOS and the dpantenna clamp. The rings keep
+# current injected at the CX pin out of the devices of the other
+# type, and CREF and CCHK get them too so that every node matches.
+# The node rises on the left column, SENSE on the right one.
+proc slice {x node sel selb {diode 1}} {
+    global pass_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
+    global row_c row_g row_s row_p row_d
+    set left  [expr {$x + 0.3}]
+    set right [expr {$x + 5.3}]
+    set a [expr {$x + 2.2}]
+    set b [expr {$x + 3.4}]
+    set node_x  [column $a 0.13 -1]
+    set sense_x [column $b 0.13 1]
+
+    # Rings, drawn by the kit's procedures, with their Metal1 widened
+    box values ${left}um ${ring_n}um ${right}um ${ring_nt}um
+    sg13g2::subconn_guard_draw
+    box values ${left}um ${ring_p}um ${right}um ${ring_pt}um
+    sg13g2::nwell_draw
+    foreach {y1 y2} [list $ring_n $ring_nt $ring_p $ring_pt] {
+        area metal1 [expr {$left - 0.15}] [expr {$y1 - 0.15}] [expr {$right + 0.15}] [expr {$y1 + 0.15}]
+        area metal1 [expr {$left - 0.15}] [expr {$y2 - 0.15}] [expr {$right + 0.15}] [expr {$y2 + 0.15}]
+        area metal1 [expr {$left - 0.15}] [expr {$y1 - 0.15}] [expr {$left + 0.15}] [expr {$y2 + 0.15}]
+        area metal1 [expr {$right - 0.15}] [expr {$y1 - 0.15}] [expr {$right + 0.15}] [expr {$y2 + 0.15}]
     }
-    set left [column $x 0.3 -1]
-    vwire metal2 $left [expr {$nrow - 0.1}] [expr {$sense + 0.15}]
-    via via1 $left $sense
 
-    # PMOS gate on metal3 straight down over its own NMOS
-    area metal2 [expr {$x - 0.15}] [expr {$prow - 1.715}] [expr {$x + 0.15}] [expr {$prow - 1.075}]
-    via via2 $x [expr {$prow - 1.22}]
-    vwire metal3 $x [expr {$prow - 1.07}] [expr {$jog - 0.1}]
-    if {$ground ne ""} {
-        put $gate_n $ground $nrow bottom
-        set right [column $x 0.3 1]
-        hwire metal2 $nrow $right [strip $ground 0.3 -1]
-        stub $ground $nrow 0.3 1
-        set vss [column $ground 0.3 1]
-        vwire metal2 $vss [expr {$nrow + 0.1}] 10.7
-        via via1 $vss 10.85
-        set landing $ground
+    # Select stack: node, middle, SENSE
+    if {$node eq "VSS"} {
+        set rows [list $row_s $pass_n 0.34 0.54]
     } else {
-        set right [column $x 0.3 1]
-        vwire metal2 $right [expr {$prow + 0.1}] 10.7
-        via via1 $right 10.85
-        set landing 2.685
+        set rows [list $row_s $pass_n 0.34 0.54 $row_g $hold_n 0.38 0.53 $row_c $hold_n 0.38 0.53]
     }
-    hwire metal3 $jog [expr {min($x, $landing) - 0.15}] [expr {max($x, $landing) + 0.15}]
-    via via2 $landing $jog
+    foreach {y cell reach pad} $rows {
+        put $cell $a $y bottom $reach
+        put $cell $b $y bottom $reach
+        strips $a $y
+        strips $b $y
+        stub $a $y 0.13 -1
+        hwire metal2 $y [strip $a 0.13 1] [strip $b 0.13 -1]
+        hwire metal2 [expr {$y - $pad}] [expr {$a - 0.1}] [expr {$b + 0.1}]
+    }
+    stub $b $row_s 0.13 1
+    vwire metal2 $sense_x [expr {$row_s - 0.1}] $row_p
+
+    # Gate feeds on Metal3 from the control tracks: the select gates
+    # at a, the ground gates and the PMOS at b
+    area metal2 [expr {$a - 0.15}] [expr {$row_s - 0.685}] [expr {$a + 0.15}] [expr {$row_s - 0.395}]
+    via via2 $a [expr {$row_s - 0.54}]
+    vwire metal3 $a [expr {[lindex $sel 1] - 0.15}] [expr {$row_s - 0.39}]
+    set top_pad [expr {$row_p - 0.72}]
+    area metal2 [expr {$b - 0.3}] [expr {$top_pad - 0.145}] [expr {$b + 0.3}] [expr {$top_pad + 0.145}]
+    via via2 $b $top_pad
+    vwire metal3 $b [expr {[lindex $selb 1] - 0.15}] [expr {$top_pad + 0.15}]
+    if {$node ne "VSS"} {
+        area metal2 [expr {$b - 0.15}] [expr {$row_g - 0.675}] [expr {$b + 0.15}] [expr {$row_g - 0.385}]
+        via via2 $b [expr {$row_g - 0.53}]
+
+        # Ground and clamp stacks end on the ring; clamp gates too. The
+        # unused Metal2 of those strips is lengthened to its minimum area.
+        foreach y [list $row_g $row_c] {
+            area metal1 [expr {$b + 0.2}] [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+            vwire metal2 [strip $b 0.13 1] [expr {$y - 0.145}] [expr {$y + 0.6}]
+        }
+        area metal1 [expr {$a - 0.215}] [expr {$row_c - 0.63}] $right [expr {$row_c - 0.43}]
+        vwire metal2 $node_x [expr {$row_c - 0.1}] $row_s
+    }
+    foreach {name x_track y_track} [list sel [lindex $sel 0] [lindex $sel 1] selb [lindex $selb 0] [lindex $selb 1]] {
+        set feed [expr {$name eq "sel" ? $a : $b}]
+        rise $feed $y_track
+        track $y_track [expr {min($x_track, $feed)}] [expr {max($x_track, $feed)}]
+        via via1 $x_track $y_track
+    }
+
+    # PMOS: node on the left, SENSE on the right
+    put $pass_p $b $row_p bottom
+    stub $b $row_p 0.13 -1
+    stub $b $row_p 0.13 1
+    hwire metal2 $row_p $node_x [column $b 0.13 -1]
+    vwire metal2 $node_x $row_s [expr {$row_p + 0.1}]
+
+    # dpantenna from the node to the well, its own ring on the n+ ring
+    if {$diode} {
+        set xd [expr {$x + 1.6}]
+        place $clamp_p $xd $row_d
+        vwire metal2 $node_x [expr {$row_p - 0.1}] [expr {$row_d + 0.15}]
+        hwire metal2 $row_d [expr {$node_x - 0.1}] [expr {$xd + 0.15}]
+        via via1 $xd $row_d
+        area metal1 $left [expr {$row_d - 0.1}] [expr {$xd - 0.6}] [expr {$row_d + 0.1}]
+    }
+
+    # Rings to the rails
+    foreach edge [list $left $right] {
+        area metal1 [expr {$edge - 0.15}] 11.5 [expr {$edge + 0.15}] $ring_n
+        area metal1 [expr {$edge - 0.15}] $ring_pt [expr {$edge + 0.15}] 25.5
+    }
+    return [list $node_x $sense_x]
 }
 
-# Capacitor links up to their tracks, pins at the side edges
-foreach {x track} [list 6.3 $capa 10.4 $capa 14.0 $capb] {
-    set right [column $x 0.3 1]
-    vwire metal2 $right [expr {$nrow - 0.1}] [expr {$track + 0.15}]
-    via via1 $right $track
-}
-track $capa 0.25 [column 6.3 0.3 1]
-track $capa [column 10.4 0.3 1] [expr {$width - 0.25}]
-track $capb [column 14.0 0.3 1] [expr {$width - 0.25}]
-track $sense [column 4.3 0.3 -1] [column 14.0 0.3 -1]
-via via1 0.25 $capa
-via via1 [expr {$width - 0.25}] $capa
-via via1 [expr {$width - 0.25}] $capb
+# CX slice next to the entry resistor, the discharge slice beside it,
+# then CREF and CCHK towards the array at the right. Each gate signal
+# comes from the decode column given on a control track.
+set cx   [slice 4.2  CX_INNER [list 10.085 $t4] [list 11.685 $t5]]
+set disc [slice 10.1 VSS      [list 0.8 $t0]    [list 2.685 $t1] 0]
+set cref [slice 15.7 CREF     [list 7.085 $t3]  [list 5.485 $t2]]
+set cchk [slice 21.3 CCHK     [list 17.285 $t1] [list 18.885 $t0]]
 
-# SENSE leaves the strap upwards
-vwire metal2 8.0 [expr {$sense - 0.15}] $height
-via via1 8.0 $sense
-
-# NMOS gates down to the control channel
-foreach {x track} [list 4.3 $c1 6.3 $c1 7.9 $c2 10.4 $c3 12.0 $c4 14.0 $c1 15.6 $c3] {
-    vwire metal2 $x [expr {$nrow - 0.72}] [expr {$track - 0.15}]
-    via via1 $x $track
-}
+# One n-well under the four PMOS rings
+area nwell 4.11 [expr {$ring_p - 0.39}] 26.99 [expr {$ring_pt + 0.39}]
 
 # ------------------------------------------------------------------
-# Select decode below the control channel
+# Discharge slice
+# ------------------------------------------------------------------
+# The stack runs from VSS on the left strip to SENSE on the right,
+# the PMOS likewise; the left column joins both to the ring
+set disc_left [lindex $disc 0]
+vwire metal2 $disc_left [expr {$ring_n - 0.15}] [expr {$row_s + 0.1}]
+area metal1 [expr {$disc_left - 0.15}] [expr {$ring_n - 0.15}] [expr {$disc_left + 0.15}] [expr {$ring_n + 0.15}]
+via via1 $disc_left $ring_n
+
+# ------------------------------------------------------------------
+# CX entry
+# ------------------------------------------------------------------
+# rppd between the pin and the slice, its own p+ guard on VSS: the
+# pin meets the top head, the bottom head feeds the CX slice
+set entry_x 2.1
+set entry_y 15.2
+place $entry $entry_x $entry_y
+set head [expr {$entry_y + 1.24}]
+set foot [expr {$entry_y - 1.24}]
+hwire metal2 $foot $entry_x [lindex $cx 0]
+area metal1 [expr {$entry_x - 0.15}] 11.5 [expr {$entry_x + 0.15}] [expr {$entry_y - 1.95}]
+hwire metal2 $head 0 $entry_x 0.25
+
+# ------------------------------------------------------------------
+# Capacitor tracks and SENSE
+# ------------------------------------------------------------------
+foreach {slice_nodes y} [list $cref $cref_track $cchk $cchk_track] {
+    set x [lindex $slice_nodes 0]
+    vwire metal2 $x $row_d [expr {$y + 0.15}]
+    via via2 $x $y
+    hwire metal3 $y [expr {$x - 0.15}] $width 0.15
+    via via2 [expr {$width - 0.25}] $y
+}
+foreach slice_nodes [list $cx $disc $cref $cchk] {
+    set x [lindex $slice_nodes 1]
+    vwire metal2 $x $row_p [expr {$sense_track + 0.15}]
+    via via2 $x $sense_track
+}
+hwire metal3 $sense_track [expr {[lindex $cx 1] - 0.15}] [expr {[lindex $cchk 1] + 0.15}] 0.15
+set sense_pin [lindex $disc 1]
+vwire metal2 $sense_pin $sense_track $height
+
+# ------------------------------------------------------------------
+# Select decode below the control tracks
 # ------------------------------------------------------------------
 # Each gate stands PMOS over NMOS with its input running straight
 # from pad to pad and its output on a column to the right; outputs
-# that drive the switch row rise on through the inner VDDA rail.
+# that drive the switches rise on through the inner VDDA rail to
+# their control track.
 foreach {x p wp out up} [list \
-        2.0  $inv_p 1 {}   10.65 \
-        4.8  $inv_p 1 $l1  [expr {$c4 + 0.15}] \
-        6.4  $inv_p 1 {}   [expr {$c3 + 0.15}] \
-        11.0 $inv_p 1 {}   [expr {$c2 + 0.15}] \
+        2.0  $inv_p 1 {}   [expr {$t1 + 0.15}] \
+        4.8  $inv_p 1 $l1  [expr {$t2 + 0.15}] \
+        6.4  $inv_p 1 {}   [expr {$t3 + 0.15}] \
+        11.0 $inv_p 1 {}   [expr {$t5 + 0.15}] \
         13.6 $inv_p 1 $l1  [expr {$lprow + 0.1}] \
-        18.2 $inv_p 1 {}   [expr {$c3 + 0.15}]] {
+        18.2 $inv_p 1 {}   [expr {$t0 + 0.15}]] {
     put $p $x $lprow bottom
     put $logic_n $x $lnrow top 0.34
     tie $x $lprow 0.13 -1 7.0
@@ -164,7 +290,7 @@ foreach {x p wp out up} [list \
 }
 
 # NOR2 for SELX and SELK, series PMOS over parallel NMOS
-foreach {a out} [list 8.0 $l1 15.2 $l3] {
+foreach {a out up} [list 8.0 $l1 $t4 15.2 $l3 $t1] {
     set b [expr {$a + 1.4}]
     foreach x [list $a $b] {
         put $nor_p $x $lprow bottom
@@ -181,18 +307,16 @@ foreach {a out} [list 8.0 $l1 15.2 $l3] {
     via via1 $middle $out
     set column [column $b 0.13 1]
     stub $b $lprow 0.13 1
-    vwire metal2 $column [expr {$out - 0.15}] [expr {$c1 + 0.15}]
+    vwire metal2 $column [expr {$out - 0.15}] [expr {$up + 0.15}]
     via via1 $column $out
 }
 
-# Logic inputs from the bottom edge; DISCH rises on to the switch row
-vwire metal2 0.8 0 [expr {$c1 + 0.15}]
+# Logic inputs from the bottom edge; DISCH rises on to its track
+vwire metal2 0.8 0 [expr {$t0 + 0.15}]
 vwire metal2 3.8 0 [expr {$l2 + 0.15}]
 vwire metal2 12.6 0 [expr {$l3 + 0.15}]
 
-# ------------------------------------------------------------------
-# Logic and control channels
-# ------------------------------------------------------------------
+# Logic channel
 foreach {y x1 x2 vias} [list \
         $l1 0.8    2.0    {0.8 2.0} \
         $l1 5.485  6.4    {6.4} \
@@ -200,14 +324,7 @@ foreach {y x1 x2 vias} [list \
         $l1 14.285 16.6   {16.6} \
         $l2 3.8    15.2   {3.8 4.8 8.0 15.2} \
         $l3 9.4    13.6   {9.4 12.6 13.6} \
-        $l3 15.9   18.2   {18.2} \
-        $c1 0.8    4.3    {0.8} \
-        $c1 6.3    10.085 {10.085} \
-        $c1 14.0   17.285 {17.285} \
-        $c2 7.9    11.685 {11.685} \
-        $c3 7.085  10.4   {7.085} \
-        $c3 15.6   18.885 {18.885} \
-        $c4 5.485  12.0   {5.485}] {
+        $l3 15.9   18.2   {18.2}] {
     track $y $x1 $x2
     foreach x $vias {
         via via1 $x $y
@@ -217,14 +334,14 @@ foreach {y x1 x2 vias} [list \
 # ------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------
-pin VDDA  1 metal1 0 18.3 $width $height
+pin VDDA  1 metal1 0 [expr {$height - 1.0}] $width $height
 pin VSS   2 metal1 0 0 $width 1.0
 pin DISCH 3 metal2 0.55 0 1.05 0.5
 pin MODE  4 metal2 3.55 0 4.05 0.5
 pin TEST  5 metal2 12.35 0 12.85 0.5
-pin SENSE 6 metal2 7.75 18.8 8.25 $height
-pin CX    7 metal2 0 15.95 0.5 16.45
-pin CREF  8 metal2 [expr {$width - 0.5}] 15.95 $width 16.45
-pin CCHK  9 metal2 [expr {$width - 0.5}] 16.7 $width 17.2
+pin SENSE 6 metal2 [expr {$sense_pin - 0.25}] [expr {$height - 0.5}] [expr {$sense_pin + 0.25}] $height
+pin CX    7 metal2 0 [expr {$head - 0.25}] 0.5 [expr {$head + 0.25}]
+pin CREF  8 metal2 [expr {$width - 0.5}] [expr {$cref_track - 0.15}] $width [expr {$cref_track + 0.15}]
+pin CCHK  9 metal2 [expr {$width - 0.5}] [expr {$cchk_track - 0.15}] $width [expr {$cchk_track + 0.15}]
 
 finish_cell discrat_switch

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-discrat_switch.sch   discharge, select and ground switches
+discrat_switch.sch   discharge, select, ground switches and CX entry
 ------------------------------------------------------------------} -60 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -40 -530 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -40 -500 0 0 {name=p2 lab=VSS}
@@ -120,63 +120,159 @@ C {lab_pin.sym} 1120 -110 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 -140 0 0 {name=l79 sig_type=std_logic lab=SELK}
 C {lab_pin.sym} 1120 -140 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {discharge gate} 100 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MN11 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 130 0 0 {name=l81 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 120 190 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 160 0 0 {name=l83 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} 120 160 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {L = 0.3 um cuts off-state leakage on SENSE} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MP11 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 290 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 230 0 0 {name=l86 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 80 260 0 0 {name=l87 sig_type=std_logic lab=DISCHB}
-C {lab_pin.sym} 120 260 0 0 {name=l88 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MN11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 130 0 0 {name=l201 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 80 160 0 0 {name=l202 sig_type=std_logic lab=DISCH}
+C {lab_pin.sym} 120 190 0 0 {name=l203 sig_type=std_logic lab=STACK_DISCH}
+C {lab_pin.sym} 120 160 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 160 0 0 {name=MN18 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 130 0 0 {name=l205 sig_type=std_logic lab=STACK_DISCH}
+C {lab_pin.sym} 230 160 0 0 {name=l206 sig_type=std_logic lab=DISCH}
+C {lab_pin.sym} 270 190 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 160 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {0.4/0.13 um pairs in series: the kit's shortest channel
+leaks least, and the stack cuts its leakage by 4 again} 100 215 0 0 0.2 0.2 {}
+T {1/0.13 um PMOS carry the
+discharge above about 0.5 V} 140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 330 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 300 0 0 {name=l210 sig_type=std_logic lab=DISCHB}
+C {lab_pin.sym} 120 270 0 0 {name=l211 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 120 300 0 0 {name=l212 sig_type=std_logic lab=VDDA}
 T {select gates, one size for all three} 500 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MN12 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 130 0 0 {name=l89 sig_type=std_logic lab=CX}
-C {lab_pin.sym} 520 190 0 0 {name=l90 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 480 160 0 0 {name=l91 sig_type=std_logic lab=SELX}
-C {lab_pin.sym} 520 160 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {Ron below 3 kOhm at ss, 1.08 V} 540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MP12 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 290 0 0 {name=l93 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 520 230 0 0 {name=l94 sig_type=std_logic lab=CX}
-C {lab_pin.sym} 480 260 0 0 {name=l95 sig_type=std_logic lab=SELXB}
-C {lab_pin.sym} 520 260 0 0 {name=l96 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MN13 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 130 0 0 {name=l97 sig_type=std_logic lab=CREF}
-C {lab_pin.sym} 820 190 0 0 {name=l98 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 780 160 0 0 {name=l99 sig_type=std_logic lab=SELR}
-C {lab_pin.sym} 820 160 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=MP13 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l101 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 820 230 0 0 {name=l102 sig_type=std_logic lab=CREF}
-C {lab_pin.sym} 780 260 0 0 {name=l103 sig_type=std_logic lab=MODEB}
-C {lab_pin.sym} 820 260 0 0 {name=l104 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MN14 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 130 0 0 {name=l105 sig_type=std_logic lab=CCHK}
-C {lab_pin.sym} 1120 190 0 0 {name=l106 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 1080 160 0 0 {name=l107 sig_type=std_logic lab=SELK}
-C {lab_pin.sym} 1120 160 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MP14 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 290 0 0 {name=l109 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 1120 230 0 0 {name=l110 sig_type=std_logic lab=CCHK}
-C {lab_pin.sym} 1080 260 0 0 {name=l111 sig_type=std_logic lab=SELKB}
-C {lab_pin.sym} 1120 260 0 0 {name=l112 sig_type=std_logic lab=VDDA}
-T {ground switches, one size for all three} 100 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MN15 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 0 {name=l113 sig_type=std_logic lab=CX}
-C {lab_pin.sym} 120 510 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 480 0 0 {name=l115 sig_type=std_logic lab=SELXB}
-C {lab_pin.sym} 120 480 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {hold an unselected capacitor at VSS} 140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MN16 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 450 0 0 {name=l117 sig_type=std_logic lab=CREF}
-C {lab_pin.sym} 520 510 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 480 0 0 {name=l119 sig_type=std_logic lab=MODEB}
-C {lab_pin.sym} 520 480 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MN17 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 450 0 0 {name=l121 sig_type=std_logic lab=CCHK}
-C {lab_pin.sym} 820 510 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 480 0 0 {name=l123 sig_type=std_logic lab=SELKB}
-C {lab_pin.sym} 820 480 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MN12 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 130 0 0 {name=l213 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 480 160 0 0 {name=l214 sig_type=std_logic lab=SELX}
+C {lab_pin.sym} 520 190 0 0 {name=l215 sig_type=std_logic lab=STACK_CX}
+C {lab_pin.sym} 520 160 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 160 0 0 {name=MN19 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 130 0 0 {name=l217 sig_type=std_logic lab=STACK_CX}
+C {lab_pin.sym} 630 160 0 0 {name=l218 sig_type=std_logic lab=SELX}
+C {lab_pin.sym} 670 190 0 0 {name=l219 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 670 160 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 330 0 0 {name=l221 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 480 300 0 0 {name=l222 sig_type=std_logic lab=SELXB}
+C {lab_pin.sym} 520 270 0 0 {name=l223 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 520 300 0 0 {name=l224 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MN13 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 130 0 0 {name=l225 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 780 160 0 0 {name=l226 sig_type=std_logic lab=SELR}
+C {lab_pin.sym} 820 190 0 0 {name=l227 sig_type=std_logic lab=STACK_CREF}
+C {lab_pin.sym} 820 160 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 160 0 0 {name=MN20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 130 0 0 {name=l229 sig_type=std_logic lab=STACK_CREF}
+C {lab_pin.sym} 930 160 0 0 {name=l230 sig_type=std_logic lab=SELR}
+C {lab_pin.sym} 970 190 0 0 {name=l231 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 970 160 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 330 0 0 {name=l233 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 780 300 0 0 {name=l234 sig_type=std_logic lab=MODEB}
+C {lab_pin.sym} 820 270 0 0 {name=l235 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 820 300 0 0 {name=l236 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MN14 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 130 0 0 {name=l237 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 1080 160 0 0 {name=l238 sig_type=std_logic lab=SELK}
+C {lab_pin.sym} 1120 190 0 0 {name=l239 sig_type=std_logic lab=STACK_CCHK}
+C {lab_pin.sym} 1120 160 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 160 0 0 {name=MN21 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 130 0 0 {name=l241 sig_type=std_logic lab=STACK_CCHK}
+C {lab_pin.sym} 1230 160 0 0 {name=l242 sig_type=std_logic lab=SELK}
+C {lab_pin.sym} 1270 190 0 0 {name=l243 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1270 160 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MP14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 330 0 0 {name=l245 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1080 300 0 0 {name=l246 sig_type=std_logic lab=SELKB}
+C {lab_pin.sym} 1120 270 0 0 {name=l247 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 1120 300 0 0 {name=l248 sig_type=std_logic lab=VDDA}
+T {pairs as in the discharge gate, Ron below 5 kOhm at ss, 1.08 V} 500 215 0 0 0.2 0.2 {}
+T {ground switches, one size for all three} 100 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MN15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 470 0 0 {name=l249 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 80 500 0 0 {name=l250 sig_type=std_logic lab=SELXB}
+C {lab_pin.sym} 120 530 0 0 {name=l251 sig_type=std_logic lab=GROUND_CX}
+C {lab_pin.sym} 120 500 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 500 0 0 {name=MN22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 470 0 0 {name=l253 sig_type=std_logic lab=GROUND_CX}
+C {lab_pin.sym} 230 500 0 0 {name=l254 sig_type=std_logic lab=SELXB}
+C {lab_pin.sym} 270 530 0 0 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 500 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MN16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=l257 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 480 500 0 0 {name=l258 sig_type=std_logic lab=MODEB}
+C {lab_pin.sym} 520 530 0 0 {name=l259 sig_type=std_logic lab=GROUND_CREF}
+C {lab_pin.sym} 520 500 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 500 0 0 {name=MN23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 470 0 0 {name=l261 sig_type=std_logic lab=GROUND_CREF}
+C {lab_pin.sym} 630 500 0 0 {name=l262 sig_type=std_logic lab=MODEB}
+C {lab_pin.sym} 670 530 0 0 {name=l263 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 670 500 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l265 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 780 500 0 0 {name=l266 sig_type=std_logic lab=SELKB}
+C {lab_pin.sym} 820 530 0 0 {name=l267 sig_type=std_logic lab=GROUND_CCHK}
+C {lab_pin.sym} 820 500 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 500 0 0 {name=MN24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 470 0 0 {name=l269 sig_type=std_logic lab=GROUND_CCHK}
+C {lab_pin.sym} 930 500 0 0 {name=l270 sig_type=std_logic lab=SELKB}
+C {lab_pin.sym} 970 530 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 500 0 0 {name=l272 sig_type=std_logic lab=VSS}
+T {0.3/0.13 um pairs hold an unselected capacitor at VSS. The selected
+capacitor's pair leaks from SENSE, so it is stacked too.} 100 555 0 0 0.2 0.2 {}
+T {CX entry} 100 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 100 740 0 0 {name=R1
+w=2e-6
+l=2e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 710 0 0 {name=l273 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 100 770 0 0 {name=l274 sig_type=std_logic lab=CX_INNER}
+T {rppd of about 300 Ohm limits
+the current into the inner clamps} 130 780 0 0 0.2 0.2 {}
+T {Each capacitor node carries the same clamps, a grounded-gate NMOS pair
+to VSS and a dpantenna to VDDA, so each pulse sees the same clamp leakage
+and it cancels in the ratio. The kit's dantenna is not used: its ngspice
+model jumps by 0.17 nA at -3 Vt in reverse and stops transient runs.} 400 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MN25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 710 0 0 {name=l275 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 380 740 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 770 0 0 {name=l277 sig_type=std_logic lab=CLAMP_CX}
+C {lab_pin.sym} 420 740 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 740 0 0 {name=MN26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 710 0 0 {name=l279 sig_type=std_logic lab=CLAMP_CX}
+C {lab_pin.sym} 530 740 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 770 0 0 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 740 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/dpantenna.sym} 650 740 0 0 {name=D1 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
+C {lab_pin.sym} 650 770 0 0 {name=l283 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 650 710 0 0 {name=l284 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 740 0 0 {name=MN27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 710 0 0 {name=l285 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 680 740 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 770 0 0 {name=l287 sig_type=std_logic lab=CLAMP_CREF}
+C {lab_pin.sym} 720 740 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 740 0 0 {name=MN28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 710 0 0 {name=l289 sig_type=std_logic lab=CLAMP_CREF}
+C {lab_pin.sym} 830 740 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 770 0 0 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 740 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/dpantenna.sym} 950 740 0 0 {name=D2 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
+C {lab_pin.sym} 950 770 0 0 {name=l293 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 950 710 0 0 {name=l294 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 740 0 0 {name=MN29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 710 0 0 {name=l295 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 980 740 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 770 0 0 {name=l297 sig_type=std_logic lab=CLAMP_CCHK}
+C {lab_pin.sym} 1020 740 0 0 {name=l298 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 740 0 0 {name=MN30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 710 0 0 {name=l299 sig_type=std_logic lab=CLAMP_CCHK}
+C {lab_pin.sym} 1130 740 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 770 0 0 {name=l301 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 740 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/dpantenna.sym} 1250 740 0 0 {name=D3 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
+C {lab_pin.sym} 1250 770 0 0 {name=l303 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 1250 710 0 0 {name=l304 sig_type=std_logic lab=VDDA}
