@@ -40,7 +40,7 @@ begin_cell discrat_switch
 
 set width  27.0
 set height 26.2
-set logic  19.9
+set decode 19.9
 
 # Logic rows at channel centres, logic channel
 set lnrow 1.8
@@ -68,34 +68,35 @@ set row_p   19.8
 set row_d   20.5
 set ring_pt 22.5
 
-# Capacitor tracks and SENSE strap on Metal3
-set cchk_track 23.3
-set cref_track 23.9
+# Capacitor tracks and SENSE strap on Metal3, CREF below CCHK as at
+# the array's pins
+set cref_track  23.3
+set cchk_track  23.9
 set sense_track 24.5
 
 # ------------------------------------------------------------------
 # Rails
 # ------------------------------------------------------------------
-# VSS at the bottom edge and VDDA at the top, each full width; an
-# inner VDDA rail over the logic PMOS and an inner VSS rail under the
-# switch slices
+# Edge rails full width, inner VDDA over the decode PMOS, inner VSS
+# under the slices
 area metal1 0 0 $width 1.0
 area psd 0.2 0.3 [expr {$width - 0.2}] 0.7
 area psc 0.3 0.4 [expr {$width - 0.3}] 0.6
-area metal1 0 6.9 $logic 7.9
-area nwell 0 4.0 $logic 8.0
-area nsd 0.5 7.2 [expr {$logic - 0.5}] 7.6
-area nsc 0.6 7.3 [expr {$logic - 0.6}] 7.5
+area metal1 0 6.9 $decode 7.9
+area nwell 0 4.0 $decode 8.0
+area nsd 0.5 7.2 [expr {$decode - 0.5}] 7.6
+area nsc 0.6 7.3 [expr {$decode - 0.6}] 7.5
 area metal1 0 11.0 $width 11.8
 area psd 0.2 11.2 [expr {$width - 0.2}] 11.6
 area psc 0.3 11.3 [expr {$width - 0.3}] 11.5
 area metal1 0 [expr {$height - 1.0}] $width $height
 
-# Inner VSS rail down to the edge rail on Metal2; inner VDDA rail up
-# to the top rail on Metal3 at the left edge, over the CX pin
+# Inner VSS rail down to the edge rail
 vwire metal2 19.7 0.65 11.55
 via via1 19.7 0.8
 via via1 19.7 11.4
+
+# Inner VDDA rail up to the top rail on Metal3, over the CX pin
 rise 0.3 7.4
 vwire metal3 0.3 7.25 [expr {$height - 0.35}]
 rise 0.3 [expr {$height - 0.5}]
@@ -103,19 +104,16 @@ rise 0.3 [expr {$height - 0.5}]
 # ------------------------------------------------------------------
 # Switch slices
 # ------------------------------------------------------------------
-# One slice for each capacitor node (CX, CREF, CCHK), all drawn
-# alike so that the three nodes carry the same devices, the same
-# parasitics and the same leakage. Each slice holds its NMOS in a p+
-# ring to VSS: the select stack (top row, SENSE on the right), the
-# ground stack and the grounded-gate clamp stack, every stack with the
-# node on its left strip. Above, in an n-well ringed by n+ to VDDA,
-# stand the select PMOS and the dpantenna clamp. The rings keep
-# current injected at the CX pin out of the devices of the other
-# type, and CREF and CCHK get them too so that every node matches.
-# The node rises on the left column, SENSE on the right one.
+# One slice for each capacitor node, with the select, ground and clamp
+# NMOS pairs in a p+ ring to VSS and the select PMOS and dpantenna in
+# an n-well ringed by n+ to VDDA. The rings keep current injected at
+# the CX pin out of the devices of the other type. CREF and CCHK are
+# drawn exactly like CX, so that the three nodes carry the same
+# parasitics and the same leakage in their pulses. The node rises on
+# the left column and SENSE on the right one.
 proc slice {x node sel selb {diode 1}} {
     global pass_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
-    global row_c row_g row_s row_p row_d
+    global row_c row_g row_s row_p row_d height
     set left  [expr {$x + 0.3}]
     set right [expr {$x + 5.3}]
     set a [expr {$x + 2.2}]
@@ -135,7 +133,7 @@ proc slice {x node sel selb {diode 1}} {
         area metal1 [expr {$right - 0.15}] [expr {$y1 - 0.15}] [expr {$right + 0.15}] [expr {$y2 + 0.15}]
     }
 
-    # Select stack: node, middle, SENSE
+    # NMOS pairs: select at the top, then ground and clamp
     if {$node eq "VSS"} {
         set rows [list $row_s $pass_n 0.34 0.54]
     } else {
@@ -202,7 +200,7 @@ proc slice {x node sel selb {diode 1}} {
     # Rings to the rails
     foreach edge [list $left $right] {
         area metal1 [expr {$edge - 0.15}] 11.5 [expr {$edge + 0.15}] $ring_n
-        area metal1 [expr {$edge - 0.15}] $ring_pt [expr {$edge + 0.15}] 25.5
+        area metal1 [expr {$edge - 0.15}] $ring_pt [expr {$edge + 0.15}] [expr {$height - 0.7}]
     }
     return [list $node_x $sense_x]
 }
@@ -221,8 +219,7 @@ area nwell 4.11 [expr {$ring_p - 0.39}] 26.99 [expr {$ring_pt + 0.39}]
 # ------------------------------------------------------------------
 # Discharge slice
 # ------------------------------------------------------------------
-# The stack runs from VSS on the left strip to SENSE on the right,
-# the PMOS likewise; the left column joins both to the ring
+# VSS on the left strips, joined to the ring by the left column
 set disc_left [lindex $disc 0]
 vwire metal2 $disc_left [expr {$ring_n - 0.15}] [expr {$row_s + 0.1}]
 area metal1 [expr {$disc_left - 0.15}] [expr {$ring_n - 0.15}] [expr {$disc_left + 0.15}] [expr {$ring_n + 0.15}]
@@ -231,8 +228,7 @@ via via1 $disc_left $ring_n
 # ------------------------------------------------------------------
 # CX entry
 # ------------------------------------------------------------------
-# rppd between the pin and the slice, its own p+ guard on VSS: the
-# pin meets the top head, the bottom head feeds the CX slice
+# rppd between the pin and the CX slice, with its own p+ guard on VSS
 set entry_x 2.1
 set entry_y 15.2
 place $entry $entry_x $entry_y
