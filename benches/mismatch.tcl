@@ -42,4 +42,25 @@ foreach name {sample twin} models [list $header $twin_header] {
     puts "ratio_$name = [lindex $ratios end]"
 }
 
-puts "test_error_pct = [measure::worst_deviation [lrange $ratios 0 0] [lindex $ratios 1]]"
+# ------------------------------------------------------------------
+# Array offset
+# ------------------------------------------------------------------
+
+# The drawn array's CCHK/CREF error against 4/9 sits in the twin as
+# well as the sample, so it would cancel. The array deck measures it
+# on the twin's models, and the twin is moved to an exact 4/9 before
+# the sample is compared with it.
+set array [split [slurp [file join $root benches array.sp]] \n]
+set deck "Discrat array offset\n$twin_header\n.include $env(SIGNOFF_NETLIST)\n"
+append deck [join [lrange $array 1 end] \n]
+spill [file join $folder array.sp] $deck
+
+set log [file join $folder array.log]
+if {[catch {exec ngspice -b [file join $folder array.sp] > $log 2>@1} message]} {
+    error "ngspice failed on the array deck: $message"
+}
+set offset [lindex [measure::require [measure::read_figures $log] test_offset_pct] 0]
+puts "array_offset_pct = $offset"
+
+set reference [expr {[lindex $ratios 1] / (1.0 + $offset / 100.0)}]
+puts "test_error_pct = [measure::worst_deviation [lrange $ratios 0 0] $reference]"
