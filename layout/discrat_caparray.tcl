@@ -4,8 +4,8 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Unit side, equal to w and l in the schematic (0.01 um steps keep
-# the plate edges on the 5 nm grid)
+# Unit side as in the schematic, in 0.01 um steps so that the plate
+# edges stay on the 5 nm grid
 set side 25.40
 set unit [device cap_cmim w $side l $side]
 
@@ -19,11 +19,10 @@ proc um {value} {
 # Grid
 # ------------------------------------------------------------------
 
-# Bottom plates overhang the MIM by 0.6 um. Columns leave 4.6 um of
-# MIM gap and rows a 3.5 um channel between bottom plates, room for
-# a grounded TopMetal1 shield between every two top plates and for
-# the strap and landing under each unit. The left column of dummies
-# stands at the cell edge, because the trunks and pins run under it.
+# The 4.6 um column gap and the 3.5 um row channel hold a grounded
+# TopMetal1 shield between every two top plates and the strap and
+# landing under each unit. The left dummy column stands at the cell
+# edge, because the trunks and pins run under it.
 set half    [expr {$side / 2.0}]
 set plate   [expr {$half + 0.6}]
 set pitch_x [expr {$side + 4.6}]
@@ -54,8 +53,8 @@ proc landing_y {row} {
     return [expr {[row_y $row] - $plate - $channel / 2.0}]
 }
 
-# Rows from the bottom. The outer ring is dummies; the 5 by 3 core
-# shares one centroid for CREF (R) and CCHK (K).
+# Plan from the bottom row, dummies (D) round a core in which CREF (R)
+# and CCHK (K) share one centroid
 set plan {
     {D D D D D D D}
     {D R K R K R D}
@@ -68,18 +67,14 @@ set plan {
 # Units and straps
 # ------------------------------------------------------------------
 
-# Every unit has the same TopMetal1 strap, 1.64 um wide, leaving the
-# top plate downwards into the channel, and the same TopVia1 onto a
-# Metal5 landing in the middle of the channel. Dummy landings join
-# their own bottom plate, so both plates sit on VSS. Magic's own check
-# flags MIM.e where a strap crosses its MIM edge, because the strap
-# lies in this cell and the MIM contact in the device cell; the kit
-# deck passes it.
+# Every unit gets the same strap down into the channel and the same
+# landing, and dummies land on their own bottom plate. Magic flags
+# MIM.e where a strap crosses its MIM edge, because strap and MIM
+# contact lie in different cells. The kit's deck passes it.
 #
-# A CREF landing drops and a CCHK landing rises by the same Metal4
-# stub to its own Metal3 bus. The two buses lie the same 0.75 um
-# inside the bottom plates on either side of the channel, so both
-# nets see the same layers and the same Metal5 above them.
+# CREF drops and CCHK rises by the same Metal4 stub to its own Metal3
+# bus. Both buses lie 0.75 um inside the bottom plates, so both nets
+# see the same layers and the same Metal5 above them.
 set bus_offset 2.5
 
 proc unit_cell {kind column row} {
@@ -130,7 +125,7 @@ foreach line $plan {
 # Bottom plates to VSS
 # ------------------------------------------------------------------
 
-# Gaps between bottom plates filled along each row
+# Row gaps filled
 for {set row 0} {$row < $rows} {incr row} {
     set y [row_y $row]
     for {set column 0} {$column < $columns - 1} {incr column} {
@@ -140,9 +135,8 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# Rows joined by 2 um tabs at the column boundaries, well clear of
-# the landings. Each row stays under 35 um tall, so no Metal5 plate
-# falls under the slit rule (Slt.i).
+# Rows joined by narrow tabs, so that each Metal5 plate stays under
+# 35 um tall and needs no slits (Slt.i)
 for {set row 0} {$row < $rows} {incr row} {
     set top [expr {[row_y $row] - $plate}]
     for {set column 0} {$column < $columns - 1} {incr column} {
@@ -152,9 +146,8 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# Shield grid on TopMetal1, 1.65 um from every top plate and strap.
-# Without it, top plates of CREF and CCHK couple by about 1.6 fF per
-# facing edge, which the bench sees with both nets moving at once.
+# TopMetal1 shield grid. Without it facing top plates of CREF and
+# CCHK couple by about 1.6 fF an edge in the extraction.
 set shield_low  [expr {[row_y 0] - $plate}]
 set shield_high $height
 for {set column 0} {$column < $columns - 1} {incr column} {
@@ -182,13 +175,12 @@ for {set row 1} {$row < $rows} {incr row} {
 # TopMetal2 cover
 # ------------------------------------------------------------------
 
-# One grounded TopMetal2 strip over each column, so that no strap or
-# fill tile above the array can load one unit more than another. The
-# strips stop 5.2 um apart over the shield lines: TM2.bR asks 5 um
-# between long wide lines, and no strip may pass 30 um without a slit
-# (Slt.c). The kit's fillers keep 3 um from drawn TopMetal2, so no
-# tile fits in a gap or within 3 um of the cover. Each strip is held
-# at VSS by TopVia2 on the top plates of its two end dummies.
+# A grounded strip over each column keeps chip straps and fill tiles
+# off the units. The strips are split because no TopMetal2 may run
+# 30 um wide without a slit (Slt.c), and they stand 5.2 um apart for
+# TM2.bR. The kit's fillers keep 3 um from drawn TopMetal2, so no
+# tile fits in a gap. The via6 squares are 1.9 um because Magic
+# writes no TopVia2 cut into a smaller one.
 set cover_gap 5.2
 set strip [expr {$pitch_x - $cover_gap}]
 for {set column 0} {$column < $columns} {incr column} {
@@ -205,8 +197,7 @@ for {set column 0} {$column < $columns} {incr column} {
 # VSS rail and substrate tie
 # ------------------------------------------------------------------
 
-# Metal2 to Metal5 over a p+ tie along the bottom edge, so the array
-# holds its own substrate at VSS
+# Bottom rail, Metal2 to Metal5 over a p+ tie
 rect metal5 0 0 [um $width] $rail
 rect metal4 0 0 [um $width] $rail
 rect metal3 0 0 [um $width] $rail
@@ -223,14 +214,11 @@ pin VSS 3 metal2 0 0 [um $width] $rail
 # Buses, trunks and pins
 # ------------------------------------------------------------------
 
-# Buses on Metal3 join each row's units of one net and trunks on
-# Metal4 join the rows: CREF's under the left column of dummies, CCHK's
-# between the first two columns of the core, so that the trunks only
-# cross the other net's buses at right angles. The row-1 buses run on
-# to the left edge as the pins. CREF has three buses for nine units
-# and CCHK two for four, so the CREF buses run on past the last CREF
-# unit into the dummy column: their end is set from the extracted
-# array to give both nets the same wiring per unit.
+# Metal4 trunks join the row buses, CREF's under the left dummies and
+# CCHK's in the first core gap, and the row-1 buses run on to the
+# left edge as the pins. The bus ends are set from the extraction so
+# that both nets carry the same wiring a unit (28.4 fF in the array
+# bench at tt, extracted), which keeps CCHK/CREF at 4/9.
 set cref_trunk [expr {[column_x 0] - 8.0}]
 set cchk_trunk [expr {[column_x 1] + $pitch_x / 2.0}]
 set cref_end   [expr {[column_x 6] + 7.0}]

@@ -24,9 +24,8 @@ proc strips {x y} {
     }
 }
 
-# The small NMOS get their gate pad further out, because the default
-# 0.22 um leaves it too close to the source and drain metal: 0.34 um
-# for w = 0.4 um and 0.38 um for w = 0.3 um.
+# The narrow NMOS get their gate pad further out, because at the
+# default 0.22 um it stands too close to the drain metal (M2.b)
 set pass_n  [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.34]
 set hold_n  [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
 set pass_p  [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
@@ -104,13 +103,11 @@ rise 0.3 [expr {$height - 0.5}]
 # ------------------------------------------------------------------
 # Switch slices
 # ------------------------------------------------------------------
-# One slice for each capacitor node, with the select, ground and clamp
-# NMOS pairs in a p+ ring to VSS and the select PMOS and dpantenna in
-# an n-well ringed by n+ to VDDA. The rings keep current injected at
-# the CX pin out of the devices of the other type. CREF and CCHK are
-# drawn exactly like CX, so that the three nodes carry the same
-# parasitics and the same leakage in their pulses. The node rises on
-# the left column and SENSE on the right one.
+# Each node has its NMOS pairs in a p+ ring to VSS and its PMOS and
+# dpantenna in an n-well ringed by n+ to VDDA, which keeps current
+# injected at the CX pin out of devices of the other type. CREF and
+# CCHK are drawn like CX, so that all three pulses see the same
+# parasitics and leakage.
 proc slice {x node sel selb {diode 1}} {
     global pass_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
     global row_c row_g row_s row_p row_d height
@@ -151,8 +148,7 @@ proc slice {x node sel selb {diode 1}} {
     stub $b $row_s 0.13 1
     vwire metal2 $sense_x [expr {$row_s - 0.1}] $row_p
 
-    # Gate feeds on Metal3 from the control tracks: the select gates
-    # at a, the ground gates and the PMOS at b
+    # Gate feeds from the control tracks
     area metal2 [expr {$a - 0.15}] [expr {$row_s - 0.685}] [expr {$a + 0.15}] [expr {$row_s - 0.395}]
     via via2 $a [expr {$row_s - 0.54}]
     vwire metal3 $a [expr {[lindex $sel 1] - 0.15}] [expr {$row_s - 0.39}]
@@ -164,8 +160,7 @@ proc slice {x node sel selb {diode 1}} {
         area metal2 [expr {$b - 0.15}] [expr {$row_g - 0.675}] [expr {$b + 0.15}] [expr {$row_g - 0.385}]
         via via2 $b [expr {$row_g - 0.53}]
 
-        # Ground and clamp stacks end on the ring; clamp gates too. The
-        # unused Metal2 of those strips is lengthened to its minimum area.
+        # Ground and clamp pairs and clamp gates to the ring
         foreach y [list $row_g $row_c] {
             area metal1 [expr {$b + 0.2}] [expr {$y - 0.1}] $right [expr {$y + 0.1}]
             vwire metal2 [strip $b 0.13 1] [expr {$y - 0.145}] [expr {$y + 0.6}]
@@ -205,9 +200,7 @@ proc slice {x node sel selb {diode 1}} {
     return [list $node_x $sense_x]
 }
 
-# CX slice next to the entry resistor, the discharge slice beside it,
-# then CREF and CCHK towards the array at the right. Each gate signal
-# comes from the decode column given on a control track.
+# CX next to its entry resistor, CREF and CCHK towards the array
 set cx   [slice 4.2  CX_INNER [list 10.085 $t4] [list 11.685 $t5]]
 set disc [slice 10.1 VSS      [list 0.8 $t0]    [list 2.685 $t1] 0]
 set cref [slice 15.7 CREF     [list 7.085 $t3]  [list 5.485 $t2]]
@@ -260,10 +253,7 @@ vwire metal2 $sense_pin $sense_track $height
 # ------------------------------------------------------------------
 # Select decode below the control tracks
 # ------------------------------------------------------------------
-# Each gate stands PMOS over NMOS with its input running straight
-# from pad to pad and its output on a column to the right; outputs
-# that drive the switches rise on through the inner VDDA rail to
-# their control track.
+# Inverters, outputs rising to their control tracks
 foreach {x p wp out up} [list \
         2.0  $inv_p 1 {}   [expr {$t1 + 0.15}] \
         4.8  $inv_p 1 $l1  [expr {$t2 + 0.15}] \
