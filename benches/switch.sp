@@ -88,19 +88,17 @@ xarrayc ccref ccchk 0 discrat_caparray
 set num_threads=1
 
 op
-let leak_cx  = -i(vleakx)
-let leak_ref = -i(vleakr)
-let leakage_cx_na  = leak_cx * 1e9
-let leakage_ref_na = leak_ref * 1e9
-let leakage_na = leakage_cx_na
-if abs(leakage_ref_na) > abs(leakage_cx_na)
-  let leakage_na = leakage_ref_na
+let leak_cx_na  = -i(vleakx) * 1e9
+let leak_ref_na = -i(vleakr) * 1e9
+let leak_sense_na = leak_cx_na
+if abs(leak_ref_na) > abs(leak_cx_na)
+  let leak_sense_na = leak_ref_na
 end
-let diode_leakage_pa = (abs(i(vclampn)) + abs(i(vclampp))) * 1e12
-echo "leakage_cx_na = $&leakage_cx_na"
-echo "leakage_ref_na = $&leakage_ref_na"
-echo "leakage_na = $&leakage_na"
-echo "diode_leakage_pa = $&diode_leakage_pa"
+let diode_leak_pa = (abs(i(vclampn)) + abs(i(vclampp))) * 1e12
+echo "leak_cx_na = $&leak_cx_na"
+echo "leak_ref_na = $&leak_ref_na"
+echo "leak_sense_na = $&leak_sense_na"
+echo "diode_leak_pa = $&diode_leak_pa"
 
 ac lin 1 1k 1k
 let sense_ff = imag(-i(vload)) / 1m / (2 * pi * 1e3) * 1e15

@@ -17,9 +17,9 @@ proc rise {x y} {
 }
 
 # Strips wired on Metal2 alone lengthened on Metal1 to its minimum area
-proc strips {x y} {
+proc strips {x y {l 0.13}} {
     foreach side {-1 1} {
-        set centre [strip $x 0.13 $side]
+        set centre [strip $x $l $side]
         area metal1 [expr {$centre - 0.15}] [expr {$y - 0.19}] [expr {$centre + 0.15}] [expr {$y + 0.25}]
     }
 }
@@ -27,6 +27,7 @@ proc strips {x y} {
 # The narrow NMOS get their gate pad further out, because at the
 # default 0.22 um it stands too close to the drain metal (M2.b)
 set pass_n  [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.34]
+set select_n [device sg13_lv_nmos w 1 l 0.3 topc 0 botc 1]
 set hold_n  [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
 set pass_p  [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
 set clamp_p [device dpantenna w 0.78 l 2]
@@ -38,7 +39,7 @@ set nor_p   [device sg13_lv_pmos w 2 l 0.13 topc 0 botc 1]
 begin_cell discrat_switch
 
 set width  27.0
-set height 26.2
+set height 26.9
 set decode 19.9
 
 # Logic rows at channel centres, logic channel
@@ -60,18 +61,18 @@ set t5 10.55
 set ring_n  12.4
 set row_c   13.4
 set row_g   14.9
-set row_s   16.4
-set ring_nt 17.4
-set ring_p  18.5
-set row_p   19.8
-set row_d   20.5
-set ring_pt 22.5
+set row_s   16.8
+set ring_nt 18.1
+set ring_p  19.2
+set row_p   20.5
+set row_d   21.2
+set ring_pt 23.2
 
 # Capacitor tracks and SENSE strap on Metal3, CREF below CCHK as at
 # the array's pins
-set cref_track  23.3
-set cchk_track  23.9
-set sense_track 24.5
+set cref_track  24.0
+set cchk_track  24.6
+set sense_track 25.2
 
 # ------------------------------------------------------------------
 # Rails
@@ -109,14 +110,14 @@ rise 0.3 [expr {$height - 0.5}]
 # CCHK are drawn like CX, so that all three pulses see the same
 # parasitics and leakage.
 proc slice {x node sel selb {diode 1}} {
-    global pass_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
+    global pass_n select_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
     global row_c row_g row_s row_p row_d height
     set left  [expr {$x + 0.3}]
     set right [expr {$x + 5.3}]
     set a [expr {$x + 2.2}]
     set b [expr {$x + 3.4}]
-    set node_x  [column $a 0.13 -1]
-    set sense_x [column $b 0.13 1]
+    set node_x  [column $a 0.3 -1]
+    set sense_x [column $b 0.3 1]
 
     # Rings, drawn by the kit's procedures, with their Metal1 widened
     box values ${left}um ${ring_n}um ${right}um ${ring_nt}um
@@ -132,26 +133,29 @@ proc slice {x node sel selb {diode 1}} {
 
     # NMOS pairs: select at the top, then ground and clamp
     if {$node eq "VSS"} {
-        set rows [list $row_s $pass_n 0.34 0.54]
+        set rows [list $row_s $pass_n 0.34 0.54 0.13]
     } else {
-        set rows [list $row_s $pass_n 0.34 0.54 $row_g $hold_n 0.38 0.53 $row_c $hold_n 0.38 0.53]
+        set rows [list $row_s $select_n 0.22 0.72 0.3 $row_g $hold_n 0.38 0.53 0.13 \
+            $row_c $hold_n 0.38 0.53 0.13]
     }
-    foreach {y cell reach pad} $rows {
+    foreach {y cell reach pad l} $rows {
         put $cell $a $y bottom $reach
         put $cell $b $y bottom $reach
-        strips $a $y
-        strips $b $y
-        stub $a $y 0.13 -1
-        hwire metal2 $y [strip $a 0.13 1] [strip $b 0.13 -1]
+        strips $a $y $l
+        strips $b $y $l
+        hwire metal2 $y [strip $a $l -1] [expr {$node_x - 0.1}]
+        hwire metal2 $y [strip $a $l 1] [strip $b $l -1]
         hwire metal2 [expr {$y - $pad}] [expr {$a - 0.1}] [expr {$b + 0.1}]
     }
-    stub $b $row_s 0.13 1
+    lassign [lrange $rows 3 4] select_pad select_l
+    hwire metal2 $row_s [strip $b $select_l 1] [expr {$sense_x + 0.1}]
     vwire metal2 $sense_x [expr {$row_s - 0.1}] $row_p
 
     # Gate feeds from the control tracks
-    area metal2 [expr {$a - 0.15}] [expr {$row_s - 0.685}] [expr {$a + 0.15}] [expr {$row_s - 0.395}]
-    via via2 $a [expr {$row_s - 0.54}]
-    vwire metal3 $a [expr {[lindex $sel 1] - 0.15}] [expr {$row_s - 0.39}]
+    set select_gate [expr {$row_s - $select_pad}]
+    area metal2 [expr {$a - 0.15}] [expr {$select_gate - 0.145}] [expr {$a + 0.15}] [expr {$select_gate + 0.145}]
+    via via2 $a $select_gate
+    vwire metal3 $a [expr {[lindex $sel 1] - 0.15}] [expr {$select_gate + 0.15}]
     set top_pad [expr {$row_p - 0.72}]
     area metal2 [expr {$b - 0.3}] [expr {$top_pad - 0.145}] [expr {$b + 0.3}] [expr {$top_pad + 0.145}]
     via via2 $b $top_pad
@@ -178,7 +182,7 @@ proc slice {x node sel selb {diode 1}} {
     # PMOS: node on the left, SENSE on the right
     put $pass_p $b $row_p bottom
     stub $b $row_p 0.13 -1
-    stub $b $row_p 0.13 1
+    hwire metal2 $row_p [strip $b 0.13 1] [expr {$sense_x + 0.1}]
     hwire metal2 $row_p $node_x [column $b 0.13 -1]
     vwire metal2 $node_x $row_s [expr {$row_p + 0.1}]
 

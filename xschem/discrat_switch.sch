@@ -140,12 +140,12 @@ C {lab_pin.sym} 80 300 0 0 {name=l210 sig_type=std_logic lab=DISCHB}
 C {lab_pin.sym} 120 270 0 0 {name=l211 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 120 300 0 0 {name=l212 sig_type=std_logic lab=VDDA}
 T {select gates, one size for all three} 500 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MN12 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MN12 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 0 {name=l213 sig_type=std_logic lab=CX_INNER}
 C {lab_pin.sym} 480 160 0 0 {name=l214 sig_type=std_logic lab=SELX}
 C {lab_pin.sym} 520 190 0 0 {name=l215 sig_type=std_logic lab=STACK_CX}
 C {lab_pin.sym} 520 160 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 160 0 0 {name=MN19 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 160 0 0 {name=MN19 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 130 0 0 {name=l217 sig_type=std_logic lab=STACK_CX}
 C {lab_pin.sym} 630 160 0 0 {name=l218 sig_type=std_logic lab=SELX}
 C {lab_pin.sym} 670 190 0 0 {name=l219 sig_type=std_logic lab=SENSE}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 520 330 0 0 {name=l221 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 480 300 0 0 {name=l222 sig_type=std_logic lab=SELXB}
 C {lab_pin.sym} 520 270 0 0 {name=l223 sig_type=std_logic lab=CX_INNER}
 C {lab_pin.sym} 520 300 0 0 {name=l224 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MN13 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MN13 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l225 sig_type=std_logic lab=CREF}
 C {lab_pin.sym} 780 160 0 0 {name=l226 sig_type=std_logic lab=SELR}
 C {lab_pin.sym} 820 190 0 0 {name=l227 sig_type=std_logic lab=STACK_CREF}
 C {lab_pin.sym} 820 160 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 160 0 0 {name=MN20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 160 0 0 {name=MN20 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 130 0 0 {name=l229 sig_type=std_logic lab=STACK_CREF}
 C {lab_pin.sym} 930 160 0 0 {name=l230 sig_type=std_logic lab=SELR}
 C {lab_pin.sym} 970 190 0 0 {name=l231 sig_type=std_logic lab=SENSE}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 820 330 0 0 {name=l233 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 780 300 0 0 {name=l234 sig_type=std_logic lab=MODEB}
 C {lab_pin.sym} 820 270 0 0 {name=l235 sig_type=std_logic lab=CREF}
 C {lab_pin.sym} 820 300 0 0 {name=l236 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MN14 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=MN14 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l237 sig_type=std_logic lab=CCHK}
 C {lab_pin.sym} 1080 160 0 0 {name=l238 sig_type=std_logic lab=SELK}
 C {lab_pin.sym} 1120 190 0 0 {name=l239 sig_type=std_logic lab=STACK_CCHK}
 C {lab_pin.sym} 1120 160 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 160 0 0 {name=MN21 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 160 0 0 {name=MN21 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 130 0 0 {name=l241 sig_type=std_logic lab=STACK_CCHK}
 C {lab_pin.sym} 1230 160 0 0 {name=l242 sig_type=std_logic lab=SELK}
 C {lab_pin.sym} 1270 190 0 0 {name=l243 sig_type=std_logic lab=SENSE}
@@ -185,7 +185,8 @@ C {lab_pin.sym} 1120 330 0 0 {name=l245 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1080 300 0 0 {name=l246 sig_type=std_logic lab=SELKB}
 C {lab_pin.sym} 1120 270 0 0 {name=l247 sig_type=std_logic lab=CCHK}
 C {lab_pin.sym} 1120 300 0 0 {name=l248 sig_type=std_logic lab=VDDA}
-T {pairs as in the discharge gate, Ron below 5 kOhm at ss, 1.08 V} 500 215 0 0 0.2 0.2 {}
+T {1/0.3 um pairs: 0.13 um pairs conduct so little near the trip at ss, -20 C
+that their mismatch moved the test-mode ratio by up to 2% in 20 seeds} 500 215 0 0 0.2 0.2 {}
 T {ground switches, one size for all three} 100 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MN15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l249 sig_type=std_logic lab=CX_INNER}
