@@ -185,8 +185,9 @@ C {lab_pin.sym} 1120 330 0 0 {name=l245 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1080 300 0 0 {name=l246 sig_type=std_logic lab=SELKB}
 C {lab_pin.sym} 1120 270 0 0 {name=l247 sig_type=std_logic lab=CCHK}
 C {lab_pin.sym} 1120 300 0 0 {name=l248 sig_type=std_logic lab=VDDA}
-T {1/0.3 um pairs: 0.13 um pairs conduct so little near the trip at ss, -20 C
-that their mismatch moved the test-mode ratio by up to 2% in 20 seeds} 500 215 0 0 0.2 0.2 {}
+T {1/0.3 um pairs, stacked against leakage. 0.13 um pairs barely conduct near
+the trip at slow, and their mismatch moved the test-mode ratio by up to 2%
+(mismatch bench, slow, extracted).} 500 215 0 0 0.2 0.2 {}
 T {ground switches, one size for all three} 100 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MN15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l249 sig_type=std_logic lab=CX_INNER}
