@@ -26,15 +26,15 @@ proc strips {x y {l 0.13}} {
 
 # The narrow NMOS get their gate pad further out, because at the
 # default 0.22 um it stands too close to the drain metal (M2.b)
-set pass_n  [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.34]
+set pass_n   [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.34]
 set select_n [device sg13_lv_nmos w 1 l 0.3 topc 0 botc 1]
-set hold_n  [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
-set pass_p  [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
-set clamp_p [device dpantenna w 0.78 l 2]
-set entry   [device rppd w 2 l 2 bar 0]
-set logic_n [device sg13_lv_nmos w 0.5 l 0.13 topc 1 botc 0 gate_to_polycont 0.34]
-set inv_p   [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
-set nor_p   [device sg13_lv_pmos w 2 l 0.13 topc 0 botc 1]
+set hold_n   [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
+set pass_p   [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
+set clamp_p  [device dpantenna w 0.78 l 2]
+set entry    [device rppd w 2 l 2 bar 0]
+set logic_n  [device sg13_lv_nmos w 0.5 l 0.13 topc 1 botc 0 gate_to_polycont 0.34]
+set inv_p    [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
+set nor_p    [device sg13_lv_pmos w 2 l 0.13 topc 0 botc 1]
 
 begin_cell discrat_switch
 
