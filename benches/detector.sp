@@ -53,13 +53,15 @@ cpulse  pulse 0      10f
 
 .control
 set num_threads=1
-save v(sense) v(pulse) v(disch) v(xdut.starve) i(vdda) i(vimeas)
+save v(vdda) v(sense) v(pulse) v(disch) v(xdut.starve) i(vdda) i(vimeas)
 
 * Mirror current with SENSE held at ground
 op
 let imirror = i(vimeas)
+let top     = 0.75 * v(vdda)
 setplot const
 let iramp = op1.imirror
+let vstop = op1.top
 
 * ------------------------------------------------------------------
 * Five ramps, slowest first
@@ -86,10 +88,11 @@ let valid   = 1
 
 let k = 0
 while k lt 5
-  * DISCH rises once SENSE reaches 0.62 V, above the trip voltage at
-  * every corner.
+  * DISCH rises once SENSE would reach three quarters of the supply,
+  * well above the trip voltage at every corner. Near the top the mirror
+  * leaves saturation and SENSE ramps slower, which only delays the end.
   let c     = caps[k]
-  let trel  = tdf + (c + cpin) * 0.62 / iramp
+  let trel  = tdf + (c + cpin) * vstop / iramp
   let tstop = trel + 1e-6
   alterparam cx = $&c
   alterparam trelease = $&trel

@@ -15,8 +15,15 @@ T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
 T {VBP unit repeated,
 ISTARVE = 2 IR} -40 50 0 0 0.2 0.2 {}
 T {VBP unit repeated} 160 50 0 0 0.2 0.2 {}
-T {long narrow channel,
-VTH 0.35 to 0.46 V} -40 250 0 0 0.2 0.2 {}
+T {input over diode, one
+unit each, trip two VGS
+at the reference density,
+at most 0.68 V slow} -40 250 0 0 0.2 0.2 {}
+T {diode, lifts the
+trip by one VGS} -40 450 0 0 0.2 0.2 {}
+T {gate capacitance on starve,
+narrows the noise band,
+kept small for the bend} 160 250 0 0 0.2 0.2 {}
 T {small gate,
 light starve load} 560 50 0 0 0.2 0.2 {}
 T {small gate} 560 250 0 0 0.2 0.2 {}
@@ -60,7 +67,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=starve}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
 l=10u
-w=0.4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -68,8 +75,32 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=starve}
 C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M23
+l=10u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l91 sig_type=std_logic lab=foot}
+C {lab_pin.sym} -20 400 0 0 {name=l92 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 20 430 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M24
+l=1.7u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 200 0 0 {name=l96 sig_type=std_logic lab=starve}
+C {lab_pin.sym} 220 230 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4
 l=0.3u
 w=0.3u
