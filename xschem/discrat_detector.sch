@@ -66,8 +66,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=starve}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
-l=10u
-w=4u
+l=5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -78,8 +78,8 @@ C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M23
-l=10u
-w=4u
+l=5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
