@@ -15,10 +15,10 @@ T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
 T {VBP unit repeated,
 ISTARVE = 2 IR} -40 50 0 0 0.2 0.2 {}
 T {VBP unit repeated} 160 50 0 0 0.2 0.2 {}
-T {input over diode, one
-unit each, trip two VGS
-at the reference density,
-at most 0.68 V slow} -40 250 0 0 0.2 0.2 {}
+T {input over diode, equal
+units below the reference
+density, so the trip stays
+under 0.68 V at slow} -40 250 0 0 0.2 0.2 {}
 T {diode, lifts the
 trip by one VGS} -40 450 0 0 0.2 0.2 {}
 T {gate capacitance on starve,
