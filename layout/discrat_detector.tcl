@@ -29,10 +29,18 @@ proc patch {x y l side dir} {
         [expr {max($inner, $outer)}] [expr {max($y, $y + $dir * 0.45)}]
 }
 
+proc landing {x y} {
+    area metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    area metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+}
+
 # The 0.3 um wide devices get their gate pad 0.31 um out, because the
 # default 0.22 um leaves it too close to the source and drain metal.
 set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
-set input_n  [device sg13_lv_nmos w 0.4 l 10 topc 0 botc 1]
+set input_n  [device sg13_lv_nmos w 3 l 5 topc 1 botc 0]
+set diode_n  [device sg13_lv_nmos w 3 l 5 topc 0 botc 1]
+set cap_n    [device sg13_lv_nmos w 3 l 2.3 topc 0 botc 1]
 set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]
 set small_n  [device sg13_lv_nmos w 0.3 l 0.3 topc 1 botc 0 gate_to_polycont 0.31]
 set tail_n   [device sg13_lv_nmos w 0.5 l 5 topc 1 botc 0]
@@ -43,7 +51,7 @@ set buffer_n [device sg13_lv_nmos w 0.6 l 0.13 topc 1 botc 0]
 begin_cell discrat_detector
 
 set width  34.4
-set height 8.0
+set height 14.6
 set nrow   2.0
 set prow   5.2
 set t1     3.0
@@ -54,8 +62,8 @@ set t3     3.9
 # Rails, well and ties
 # ------------------------------------------------------------------
 area metal1 0 0 $width 1.0
-area metal1 0 7.0 $width $height
-area nwell 0 3.8 $width $height
+area metal1 0 7.0 $width 8.0
+area nwell 0 3.8 $width 8.0
 area nsd  0.5 7.3 [expr {$width - 0.5}] 7.7
 area nsc  0.6 7.4 [expr {$width - 0.6}] 7.6
 area psd  0.2 0.3 [expr {$width - 0.2}] 0.7
@@ -64,16 +72,9 @@ area psc  0.3 0.4 [expr {$width - 0.3}] 0.6
 # ------------------------------------------------------------------
 # Starved inverter at the SENSE end
 # ------------------------------------------------------------------
-# M3 lies under the two VBP units, its gate pad facing the SENSE pin
-# below and its drain rising straight into the channel.
-put $input_n 6.2 $nrow bottom
-vwire metal2 2.0 0 1.58
-set column [lead 6.2 $nrow 10 -1 0.65]
-via via1 $column 0.8
-vwire metal2 [strip 6.2 10 1] $nrow [expr {$t1 + 0.15}]
-via via1 [strip 6.2 10 1] $t1
-patch 6.2 $nrow 10 -1 1
-patch 6.2 $nrow 10 1 1
+# SENSE rises from its pin on Metal3 to the input pair above the rail
+vwire metal2 2.0 0 1.2
+landing 2.0 1.0
 
 # M1 and M2 share their starve strip; VBP joins the gate pads on top
 put $starve_p 3.6 $prow top
@@ -171,6 +172,57 @@ via via1 33.485 $t2
 via via1 34.15 $t2
 
 # ------------------------------------------------------------------
+# Input pair and starve capacitance above the VDDA rail
+# ------------------------------------------------------------------
+# The pair sits on the substrate side of the rail, between the VBP and
+# VBN columns, with the diode beyond VBN. Input and diode are the same
+# unit side by side, so their VGS track. The starve capacitance takes
+# the slot at the SENSE end.
+set band   10.9
+set input  10.55
+set diode  18.5
+set cap    3.3
+put $input_n $input $band top
+put $diode_n $diode $band bottom
+put $cap_n   $cap   $band bottom
+
+area metal1 0 13.6 $width $height
+area psd  0.2 13.9 [expr {$width - 0.2}] 14.3
+area psc  0.3 14.0 [expr {$width - 0.3}] 14.2
+
+# Foot, input source to the diode, under the VBN column on Metal1
+hwire metal1 $band [strip $input 5 1] [strip $diode 5 -1] 0.15
+area metal2 [expr {[strip $diode 5 -1] - 0.13}] 8.85 [expr {[strip $diode 5 -1] + 0.5}] 9.5
+
+# Upper VSS rail joined to the lower one on Metal3 at the PULSE end
+foreach y {0.5 14.1} {
+    landing 29.9 $y
+    via via1 29.9 $y
+}
+vwire metal3 29.9 0.5 14.1
+
+# Diode and capacitance sources to the VSS rail
+tie $diode $band 5 1 13.9
+tie $cap   $band 2.3 -1 13.9
+tie $cap   $band 2.3 1 13.9
+
+# Starve from the channel up on Metal3 to the input drain and the
+# capacitance gate
+landing 5.45 3.9
+area metal2 5.25 3.7 5.89 4.1
+vwire metal3 5.45 3.9 8.5
+hwire metal3 8.5 $cap [strip $input 5 -1]
+landing [strip $input 5 -1] 8.5
+vwire metal2 [strip $input 5 -1] 8.5 9.6
+landing $cap 8.5
+vwire metal2 $cap 8.5 9.1
+
+# SENSE over the capacitance to the input gate pad on top
+vwire metal3 2.0 1.0 12.7
+hwire metal3 12.6 2.0 $input
+landing $input 12.6
+
+# ------------------------------------------------------------------
 # Channel tracks
 # ------------------------------------------------------------------
 track $t1 5.79 12.6
@@ -187,10 +239,10 @@ label starve c metal1
 # ------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------
-pin VDDA  1 metal1 0 7.0 $width $height
+pin VDDA  1 metal1 0 7.0 $width 8.0
 pin VSS   2 metal1 0 0 $width 1.0
-pin VBP   3 metal2 28.05 7.5 28.55 $height
-pin VBN   4 metal2 19.15 7.5 19.65 $height
+pin VBP   3 metal2 28.05 14.1 28.55 $height
+pin VBN   4 metal2 19.15 14.1 19.65 $height
 pin SENSE 5 metal2 32.15 0 32.65 0.5
 pin DISCH 6 metal2 7.55 0 8.05 0.5
 pin PULSE 7 metal2 0 3.2 0.5 3.7
