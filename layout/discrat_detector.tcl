@@ -40,7 +40,7 @@ proc landing {x y} {
 set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
 set input_n  [device sg13_lv_nmos w 3 l 5 topc 1 botc 0]
 set diode_n  [device sg13_lv_nmos w 3 l 5 topc 0 botc 1]
-set cap_n    [device sg13_lv_nmos w 3 l 2.3 topc 0 botc 1]
+set cap_n    [device sg13_lv_nmos w 3 l 1.8 topc 0 botc 1]
 set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]
 set small_n  [device sg13_lv_nmos w 0.3 l 0.3 topc 1 botc 0 gate_to_polycont 0.31]
 set tail_n   [device sg13_lv_nmos w 0.5 l 5 topc 1 botc 0]
@@ -203,8 +203,8 @@ vwire metal3 29.9 0.5 14.1
 
 # Diode and capacitance sources to the VSS rail
 tie $diode $band 5 1 13.9
-tie $cap   $band 2.3 -1 13.9
-tie $cap   $band 2.3 1 13.9
+tie $cap   $band 1.8 -1 13.9
+tie $cap   $band 1.8 1 13.9
 
 # Starve from the channel up on Metal3 to the input drain and the
 # capacitance gate

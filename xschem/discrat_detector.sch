@@ -90,7 +90,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l92 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 430 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M24
-l=2.3u
+l=1.8u
 w=3u
 ng=1
 m=1
