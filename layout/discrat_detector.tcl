@@ -72,7 +72,7 @@ area psc  0.3 0.4 [expr {$width - 0.3}] 0.6
 # ------------------------------------------------------------------
 # Starved inverter at the SENSE end
 # ------------------------------------------------------------------
-# SENSE rises from its pin on Metal3 to the input pair above the rail
+# SENSE pin stub, carried on Metal3 to the input pair above the rail
 vwire metal2 2.0 0 1.2
 landing 2.0 1.0
 
@@ -174,10 +174,11 @@ via via1 34.15 $t2
 # ------------------------------------------------------------------
 # Input pair and starve capacitance above the VDDA rail
 # ------------------------------------------------------------------
-# The pair sits on the substrate side of the rail, between the VBP and
-# VBN columns, with the diode beyond VBN. Input and diode are the same
-# unit side by side, so their VGS track. The starve capacitance takes
-# the slot at the SENSE end.
+# The pair sits on the substrate side of the rail, the input between
+# the VBP and VBN columns with its drain next to the starve riser, the
+# diode beyond VBN. Both are the same unit in the same orientation, side
+# by side, so that their VGS track. The starve capacitance takes the
+# short slot at the SENSE end, under the SENSE riser.
 set band   10.9
 set input  10.55
 set diode  18.5
