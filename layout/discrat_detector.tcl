@@ -38,9 +38,9 @@ proc landing {x y} {
 # The 0.3 um wide devices get their gate pad 0.31 um out, because the
 # default 0.22 um leaves it too close to the source and drain metal.
 set starve_p [device sg13_lv_pmos w 2 l 4 topc 1 botc 0]
-set input_n  [device sg13_lv_nmos w 3 l 5 topc 1 botc 0]
-set diode_n  [device sg13_lv_nmos w 3 l 5 topc 0 botc 1]
-set cap_n    [device sg13_lv_nmos w 3 l 1.8 topc 0 botc 1]
+set input_n  [device sg13_lv_nmos w 3.5 l 10 topc 1 botc 0]
+set diode_n  [device sg13_lv_nmos w 3.5 l 10 topc 0 botc 1]
+set cap_n    [device sg13_lv_nmos w 3 l 1.2 topc 0 botc 1]
 set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]
 set small_n  [device sg13_lv_nmos w 0.3 l 0.3 topc 1 botc 0 gate_to_polycont 0.31]
 set tail_n   [device sg13_lv_nmos w 0.5 l 5 topc 1 botc 0]
@@ -51,7 +51,7 @@ set buffer_n [device sg13_lv_nmos w 0.6 l 0.13 topc 1 botc 0]
 begin_cell discrat_detector
 
 set width  34.4
-set height 14.6
+set height 15.1
 set nrow   2.0
 set prow   5.2
 set t1     3.0
@@ -88,7 +88,7 @@ hwire metal2 $prow [strip 3.6 4 1] [strip 8.6 4 -1]
 vwire metal2 [strip 3.6 4 1] $prow [expr {$t1 - 0.15}]
 via via1 [strip 3.6 4 1] $t1
 area metal2 3.3 6.45 8.9 6.9
-vwire metal2 6.1 6.6 $height
+vwire metal2 6.1 6.6 7.95
 
 # ------------------------------------------------------------------
 # Restoring inverter and its VBN tail
@@ -109,7 +109,7 @@ patch 12.6 $nrow 0.3 1 -1
 tie 12.6 $prow 0.3 1 7.1
 hwire metal2 $nrow [strip 12.6 0.3 1] [strip 16.2 5 -1]
 tie 16.2 $nrow 5 1 0.9
-vwire metal2 15.0 [expr {$nrow + 0.47}] $height
+vwire metal2 15.0 [expr {$nrow + 0.47}] 7.95
 
 # ------------------------------------------------------------------
 # Crossing latch and pulse gate, three NOR2 in a row
@@ -174,54 +174,62 @@ via via1 34.15 $t2
 # ------------------------------------------------------------------
 # Input pair and starve capacitance above the VDDA rail
 # ------------------------------------------------------------------
-# The pair sits on the substrate side of the rail, the input between
-# the VBP and VBN columns with its drain next to the starve riser, the
-# diode beyond VBN. Both are the same unit in the same orientation, side
-# by side, so that their VGS track. The starve capacitance takes the
-# short slot at the SENSE end, under the SENSE riser.
-set band   10.9
-set input  10.55
-set diode  18.5
-set cap    3.3
+# The pair sits on the substrate side of the rail, the input with its
+# drain over the starve riser and the diode beside it. Both are the
+# same unit in the same orientation, side by side, so that their VGS
+# track. The starve capacitance takes the short slot at the SENSE end.
+set band   11.15
+set input  10.4
+set diode  23.3
+set cap    2.6
 put $input_n $input $band top
 put $diode_n $diode $band bottom
 put $cap_n   $cap   $band bottom
 
-area metal1 0 13.6 $width $height
-area psd  0.2 13.9 [expr {$width - 0.2}] 14.3
-area psc  0.3 14.0 [expr {$width - 0.3}] 14.2
+area metal1 0 14.1 $width $height
+area psd  0.2 14.4 [expr {$width - 0.2}] 14.8
+area psc  0.3 14.5 [expr {$width - 0.3}] 14.7
 
-# Foot, input source to the diode, under the VBN column on Metal1
-hwire metal1 $band [strip $input 5 1] [strip $diode 5 -1] 0.15
-area metal2 [expr {[strip $diode 5 -1] - 0.13}] 8.85 [expr {[strip $diode 5 -1] + 0.5}] 9.5
+# Foot, input source to the diode and the diode gate
+hwire metal1 $band [strip $input 10 1] [strip $diode 10 -1] 0.15
+area metal2 [expr {[strip $diode 10 -1] - 0.13}] 8.85 [expr {[strip $diode 10 -1] + 0.5}] 9.5
 
 # Upper VSS rail joined to the lower one on Metal3 at the PULSE end
-foreach y {0.5 14.1} {
+foreach y {0.5 14.6} {
     landing 29.9 $y
     via via1 29.9 $y
 }
-vwire metal3 29.9 0.5 14.1
+vwire metal3 29.9 0.5 14.6
 
 # Diode and capacitance sources to the VSS rail
-tie $diode $band 5 1 13.9
-tie $cap   $band 1.8 -1 13.9
-tie $cap   $band 1.8 1 13.9
+tie $diode $band 10 1 14.4
+tie $cap   $band 1.2 -1 14.4
+tie $cap   $band 1.2 1 14.4
 
-# Starve from the channel up on Metal3 to the input drain and the
-# capacitance gate
+# Starve from the channel up on Metal3 to the input drain, and on to
+# the capacitance gate
 landing 5.45 3.9
 area metal2 5.25 3.7 5.89 4.1
 vwire metal3 5.45 3.9 8.5
-hwire metal3 8.5 $cap [strip $input 5 -1]
-landing [strip $input 5 -1] 8.5
-vwire metal2 [strip $input 5 -1] 8.5 9.6
+landing 5.45 8.5
+vwire metal2 [strip $input 10 -1] 8.5 9.6
+hwire metal2 8.5 $cap 5.45
 landing $cap 8.5
-vwire metal2 $cap 8.5 9.1
+vwire metal2 $cap 8.5 9.45
 
 # SENSE over the capacitance to the input gate pad on top
-vwire metal3 2.0 1.0 12.7
-hwire metal3 12.6 2.0 $input
-landing $input 12.6
+vwire metal3 2.0 1.0 13.2
+hwire metal3 13.1 2.0 7.0
+landing 7.0 13.1
+
+# VBP and VBN up to the top edge on Metal3, clear of the SENSE run
+landing 6.1 6.9
+hwire metal3 6.9 6.1 16.6
+vwire metal3 16.5 6.8 14.85
+landing 16.5 14.85
+landing 15.0 7.75
+vwire metal3 15.0 7.75 14.85
+landing 15.0 14.85
 
 # ------------------------------------------------------------------
 # Channel tracks
@@ -242,8 +250,8 @@ label starve c metal1
 # ------------------------------------------------------------------
 pin VDDA  1 metal1 0 7.0 $width 8.0
 pin VSS   2 metal1 0 0 $width 1.0
-pin VBP   3 metal2 28.05 14.1 28.55 $height
-pin VBN   4 metal2 19.15 14.1 19.65 $height
+pin VBP   3 metal2 17.65 14.6 18.15 $height
+pin VBN   4 metal2 19.15 14.6 19.65 $height
 pin SENSE 5 metal2 32.15 0 32.65 0.5
 pin DISCH 6 metal2 7.55 0 8.05 0.5
 pin PULSE 7 metal2 0 3.2 0.5 3.7

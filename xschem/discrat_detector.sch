@@ -16,9 +16,9 @@ T {VBP unit repeated,
 ISTARVE = 2 IR} -40 50 0 0 0.2 0.2 {}
 T {VBP unit repeated} 160 50 0 0 0.2 0.2 {}
 T {input over diode, equal
-units below the reference
-density, so the trip stays
-under 0.68 V at slow} -40 250 0 0 0.2 0.2 {}
+long units, so the trip stays
+under 0.68 V at slow and
+above 0.4 V at fast} -40 250 0 0 0.2 0.2 {}
 T {diode, lifts the
 trip by one VGS} -40 450 0 0 0.2 0.2 {}
 T {gate capacitance on starve,
@@ -66,8 +66,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=starve}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
-l=5u
-w=3u
+l=10u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -78,8 +78,8 @@ C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M23
-l=5u
-w=3u
+l=10u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -90,7 +90,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l92 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 430 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M24
-l=1.8u
+l=1.2u
 w=3u
 ng=1
 m=1
