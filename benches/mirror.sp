@@ -22,6 +22,11 @@ xswitch   vdda      vss     disch   mode    test    sense   cx   cref   cchk   d
 xarray    cref      cchk    vss     discrat_caparray
 csense    cx        vss     10p
 
+* Detector on the same bias, SENSE driven for its DC trip, DISCH low
+xtrip     vdda      vss     vbp     vbn     probe   vss     trippulse discrat_detector
+vprobe    probe     vss     0
+ctrip     trippulse vss     10f
+
 * DISCH falls at 2 us, through a kit inverter; MODE and TEST low
 vdisch    disch_in  vss     pwl(0 0 2u 0 2.001u {vdd})
 rdisch    disch_in  disch_n 1k
@@ -34,7 +39,19 @@ xitest    test      sel_n   vdda    vss     sg13g2_inv_1
 .control
 set num_threads=1
 save v(vdda) v(held) v(sense) v(cx) vheld#branch vsuphold#branch
-save v(xhold.vcas) v(xhold.mirror) v(xramp.vcas) v(xramp.mirror)
+save v(xhold.vcas) v(xhold.mirror) v(xramp.vcas) v(xramp.mirror) v(xtrip.starve) v(probe)
+
+* Detector trip
+* The trip is the SENSE level at which the starved node falls through
+* half the supply. The ramp figures below are taken up to it.
+dc vprobe 0 1.32 1m
+let starve = v(xtrip.starve)
+let half   = v(vdda)[0] / 2
+meas dc trip when starve=half fall=1
+set trip = "$&trip"
+let middle = (0.05 + trip) / 2
+set middle = "$&middle"
+echo "trip_v = $&trip"
 
 * Output current against V(OUT)
 * The sweep step is 2 mV, so index k is V(OUT) = 2k mV. Currents are read from the
@@ -47,15 +64,24 @@ let rout_gohm  = 0.4 / (iout[100] - iout[300]) / 1e9
 let limit = 0.99 * iout[200]
 meas dc vtop when iout=limit fall=last
 let headroom_v = supply - vtop
-let iramp = (iout[25] + 2 * iout[125] + iout[225]) / 4
-let mirrorstep  = v(xhold.mirror)[225] - v(xhold.mirror)[0]
-let cascodestep = v(xhold.vcas)[225] - v(xhold.vcas)[0]
+let trip_margin_v = vtop - $trip
+let mirrorout  = v(xhold.mirror)
+let cascodeout = v(xhold.vcas)
+meas dc ilow    find iout at=0.05
+meas dc imiddle find iout at=$middle
+meas dc itrip   find iout at=$trip
+meas dc mirrortrip  find mirrorout  at=$trip
+meas dc cascodetrip find cascodeout at=$trip
+let iramp = (ilow + 2 * imiddle + itrip) / 4
+let mirrorstep  = mirrortrip - mirrorout[0]
+let cascodestep = cascodetrip - cascodeout[0]
 set iramp       = "$&iramp"
 set mirrorstep  = "$&mirrorstep"
 set cascodestep = "$&cascodestep"
 echo "iout_na = $&iout_na"
 echo "rout_gohm = $&rout_gohm"
 echo "headroom_v = $&headroom_v"
+echo "trip_margin_v = $&trip_margin_v"
 
 * Release into 10 pF
 tran 10n 150u 0 100n
@@ -63,17 +89,17 @@ meas tran isupply avg i(vsuphold) from=40u to=50u
 meas tran iheld avg i(vheld) from=40u to=50u
 let ibias_na = (isupply - iheld) * 1e9
 meas tran tstart when v(cx)=0.05 rise=1
-meas tran tmiddle when v(cx)=0.25 rise=1
-meas tran tend when v(cx)=0.45 rise=1
+meas tran tmiddle when v(cx)=$middle rise=1
+meas tran tend when v(cx)=$trip rise=1
 meas tran vhold find v(cx) at=1.9u
-let slope          = 0.4 / (tend - tstart)
+let slope          = ($trip - 0.05) / (tend - tstart)
 let ramp_error_pct = 100 * (slope * 10p / $iramp - 1)
 let ramp_bend_pct  = 100 * ((tend - tmiddle) / (tmiddle - tstart) - 1)
 let cout_ff        = 1e15 * ($iramp / slope - 10p)
 let vhold_mv       = vhold * 1e3
 
 * Bias nodes against their DC values
-* Each node's move from the hold to V(OUT) = 0.45 V is compared with its DC move over
+* Each node's move from the hold to the trip is compared with its DC move over
 * the same span, so only a time dependence is left.
 meas tran mirrorhold  find v(xramp.mirror) at=1.9u
 meas tran mirrorend   find v(xramp.mirror) at=tend
