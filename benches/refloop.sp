@@ -22,7 +22,7 @@ xdetector vdda      0         vbp       vbn       sense     disch     pulse  dis
 cpulse    pulse     0         10f
 
 * IR probe, a copy of MP2 into 0.4 V
-xprobe    probe     vbp       vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xprobe    probe     vbp       vdda      vdda      sg13_lv_pmos w=4u   l=4u ng=1 m=1
 
 * ------------------------------------------------------------------
 * Loop break at the follower gate
@@ -46,10 +46,10 @@ ed1       rdrain1   0         xref.drain1  0  1
 eg2       rgate2    0         xref.gate2   0  1
 ebp       rvbp      0         vbp          0  1
 ebn       rvbn      0         vbn          0  1
-xrmp1     rdrain1   rvbp      vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
-xrmp2     rvbp      rvbp      vdda      vdda      sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xrmp1     rdrain1   rvbp      vdda      vdda      sg13_lv_pmos w=4u   l=4u ng=1 m=1
+xrmp2     rvbp      rvbp      vdda      vdda      sg13_lv_pmos w=4u   l=4u ng=1 m=1
 xrm2      rvbp      rgate2    rvbn      0         sg13_lv_nmos w=4u   l=1u ng=1 m=1
-xrm1      rdrain1   rvbn      0         0         sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+xrm1      rdrain1   rvbn      0         0         sg13_lv_nmos w=0.5u l=20u ng=1 m=1
 
 .save v(vdda) v(vbp) v(vbn) v(xref.drain1) v(xref.gate2) i(vinj) i(vprobe)
 

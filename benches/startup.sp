@@ -36,17 +36,17 @@ vpslow    probeslow 0         0.4
 xramp     vddramp   0         vbpramp   vbnramp   discrat_iref
 xmramp    vddramp   0         vbpramp   vbnramp   out       discrat_mirror
 xdramp    vddramp   0         vbpramp   vbnramp   sense     vddramp   pramp   discrat_detector
-xrprobe   proberamp vbpramp   vddramp   vddramp   sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xrprobe   proberamp vbpramp   vddramp   vddramp   sg13_lv_pmos w=4u   l=4u ng=1 m=1
 
 xheld     vddheld   0         vbpheld   vbnheld   discrat_iref
 xmheld    vddheld   0         vbpheld   vbnheld   out       discrat_mirror
 xdheld    vddheld   0         vbpheld   vbnheld   sense     vddheld   pheld   discrat_detector
-xhprobe   probeheld vbpheld   vddheld   vddheld   sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xhprobe   probeheld vbpheld   vddheld   vddheld   sg13_lv_pmos w=4u   l=4u ng=1 m=1
 
 xslow     vddslow   0         vbpslow   vbnslow   discrat_iref
 xmslow    vddslow   0         vbpslow   vbnslow   out       discrat_mirror
 xdslow    vddslow   0         vbpslow   vbnslow   sense     vddslow   pslow   discrat_detector
-xsprobe   probeslow vbpslow   vddslow   vddslow   sg13_lv_pmos w=2u   l=4u ng=1 m=1
+xsprobe   probeslow vbpslow   vddslow   vddslow   sg13_lv_pmos w=4u   l=4u ng=1 m=1
 
 cpramp    pramp     0         10f
 cpheld    pheld     0         10f

@@ -10,7 +10,8 @@ set mirror_unit [device sg13_lv_pmos w 2    l 4  topc 0]
 set pull_upper  [device sg13_lv_pmos w 0.15 l 80 topc 0 polycov 95 viagate 95]
 set pull_lower  [device sg13_lv_pmos w 0.15 l 80 botc 0 polycov 95 viagate 95]
 set follower    [device sg13_lv_nmos w 4    l 1  botc 0]
-set vbn_unit    [device sg13_lv_nmos w 0.5  l 5  topc 0]
+set vbn_unit    [device sg13_lv_nmos w 0.5  l 20 topc 0]
+set sense_sink  [device sg13_lv_nmos w 0.5  l 5  topc 0]
 set kick        [device sg13_lv_nmos w 0.3  l 2  botc 0]
 set segment     [device rppd w 0.5 l 100 bar 0]
 set test_res    [device rsil w 0.5 l 0.5 bar 0 guard 0]
@@ -152,22 +153,23 @@ place $plate_stack 10.5 60.6
 rect metal1 10.15 59.23 10.85 60.91
 
 # ------------------------------------------------------------------
-# VBN units M1 and M5 on the VBN bus
+# M1 and M5 on the VBN bus
 # ------------------------------------------------------------------
 
-set xm1 28.0
+# M1 lies in the open row under the DRAIN1 bus, its drain right below
+# the drop from the pull-up, so both share one via
+set xm1 50.34
 set xm5 76.0
 set yn  61.5
 set ym5 62.0
-place $vbn_unit $xm1 $yn
-place $vbn_unit $xm5 $ym5
+place $vbn_unit   $xm1 $yn
+place $sense_sink $xm5 $ym5
 
 # M1: drain up to the DRAIN1 bus, source down to the guard row
-rect metal2 [expr {$xm1 - 2.79}] 61.375 [expr {$xm1 - 2.59}] 82.4
-place $via23 [expr {$xm1 - 2.69}] 82.2
-rect metal1 [expr {$xm1 + 2.54}] 61.415 [expr {$xm1 + 3.4}] 61.775
-rect metal1 [expr {$xm1 + 3.1}] 59.23 [expr {$xm1 + 3.4}] 61.775
-rect metal2 [expr {$xm1 + 2.59}] 61.375 [expr {$xm1 + 3.2}] 61.815
+rect metal2 [expr {$xm1 - 10.29}] 61.375 [expr {$xm1 - 10.09}] 82.4
+rect metal1 [expr {$xm1 + 10.04}] 61.415 [expr {$xm1 + 10.9}] 61.775
+rect metal1 [expr {$xm1 + 10.6}] 59.23 [expr {$xm1 + 10.9}] 61.775
+rect metal2 [expr {$xm1 + 10.09}] 61.375 [expr {$xm1 + 10.7}] 61.815
 
 # M5 sits clear of the bus, its gate joined by one short link
 rect metal2 [expr {$xm5 - 1.0}] 61.0 [expr {$xm5 - 0.5}] [expr {$ym5 - 0.3}]

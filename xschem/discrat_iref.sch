@@ -28,7 +28,7 @@ C {opin.sym} -290 -370 0 0 {name=p3 lab=VBP}
 C {opin.sym} -290 -340 0 0 {name=p4 lab=VBN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MP2
 l=4u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -36,7 +36,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -320 0 0 {name=MP1
 l=4u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -12,8 +12,8 @@ T {cascode bias} -140 -290 0 0 0.25 0.25 {}
 T {output mirror} 260 -290 0 0 0.25 0.25 {}
 T {long and narrow diode,
 puts M1 about 0.1 V above VDSsat} 110 -230 0 0 0.18 0.18 {}
-T {8 fingers of 5 um, wide enough to
-carry about 0.6 IR under degeneration} 450 -230 0 0 0.18 0.18 {}
+T {16 fingers of 5 um, wide enough to
+carry about 0.55 IR under degeneration} 450 -230 0 0 0.18 0.18 {}
 T {short, small drain on OUT} 450 -110 0 0 0.18 0.18 {}
 T {VBN unit length, about 0.6 IR} 110 -90 0 0 0.18 0.18 {}
 T {about 0.95 MOhm, 0.13 V at tt. Cuts the
@@ -43,8 +43,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -200 0 0 {name=M1
 l=4u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
