@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Device cells. The long PMOS get shortened gate contacts, because full
 # ones end 0.16 um from the source and drain pads (M1.b).
-set mirror_unit [device sg13_lv_pmos w 2    l 4  topc 0]
+set mirror_unit [device sg13_lv_pmos w 4    l 4  topc 0]
 set pull_upper  [device sg13_lv_pmos w 0.15 l 80 topc 0 polycov 95 viagate 95]
 set pull_lower  [device sg13_lv_pmos w 0.15 l 80 botc 0 polycov 95 viagate 95]
 set follower    [device sg13_lv_nmos w 4    l 1  botc 0]
@@ -30,7 +30,7 @@ proc place_turned {cell x y} {
 begin_cell discrat_iref
 
 set width  105.5
-set height 90.0
+set height 91.2
 
 # ------------------------------------------------------------------
 # R1, 36 straight segments
@@ -68,7 +68,7 @@ rect metal1 0 0 $width 1.2
 rect metal1 0 [expr {$height - 1.2}] $width $height
 
 rect nwell 0.6 84.5 104.9 $height
-box values 1.5um 89.32um 104.0um 89.48um
+box values 1.5um 90.52um 104.0um 90.68um
 paint nsubdiffcont
 box grow c 0.07um
 paint nsubdiff
@@ -84,7 +84,7 @@ place $pull_lower $xm 86.9
 rect metal2 [expr {$xm - 37.89}] 87.25 [expr {$xm + 37.89}] 87.55
 
 # VDDA on the right of M3, PULL joins the left ends
-rect metal1 [expr {$xm + 40.07}] 87.895 [expr {$xm + 40.37}] 88.8
+rect metal1 [expr {$xm + 40.07}] 87.895 [expr {$xm + 40.37}] 90.0
 rect metal2 [expr {$xm + 40.12}] 87.855 [expr {$xm + 40.8}] 88.145
 rect metal2 [expr {$xm - 40.32}] 86.655 [expr {$xm - 40.12}] 88.145
 rect metal1 0.8 87.895 [expr {$xm - 40.07}] 88.105
@@ -104,7 +104,7 @@ set xd0 85.0
 set xp1 90.6
 set xp2 96.2
 set xd1 101.8
-set yp  86.0
+set yp  87.0
 foreach x [list $xd0 $xp1 $xp2 $xd1] {
     place $mirror_unit $x $yp
 }
@@ -112,7 +112,7 @@ foreach x [list $xd0 $xp1 $xp2 $xd1] {
 # Sources and the dummies' strips up to the VDDA rail
 foreach x [list [expr {$xd0 - 2.34}] [expr {$xd0 + 2.04}] [expr {$xp1 + 2.04}] \
                [expr {$xp2 + 2.04}] [expr {$xd1 - 2.34}] [expr {$xd1 + 2.04}]] {
-    rect metal1 $x 86.0 [expr {$x + 0.3}] 88.8
+    rect metal1 $x 86.0 [expr {$x + 0.3}] 90.0
 }
 
 # Dummy gates tied to their own VDDA strips
