@@ -16,7 +16,7 @@ T {16 fingers of 5 um, wide enough to
 carry about 0.55 IR under degeneration} 450 -230 0 0 0.18 0.18 {}
 T {short, small drain on OUT} 450 -110 0 0 0.18 0.18 {}
 T {VBN unit length, about 0.6 IR} 110 -90 0 0 0.18 0.18 {}
-T {about 0.95 MOhm, 0.13 V at tt. Cuts the
+T {about 0.95 MOhm, near 0.12 V. Cuts the
 noise of M1 and of VBP by (1 + gm RS)^2,
 and tracks R1 of the reference} 450 -420 0 0 0.18 0.18 {}
 T {degeneration} 260 -460 0 0 0.25 0.25 {}
