@@ -15,7 +15,7 @@ puts M1 about 0.1 V above VDSsat} 110 -230 0 0 0.18 0.18 {}
 T {16 fingers of 5 um, wide enough to
 carry about 0.55 IR under degeneration} 450 -230 0 0 0.18 0.18 {}
 T {short, small drain on OUT} 450 -110 0 0 0.18 0.18 {}
-T {VBN unit length, about 0.6 IR} 110 -90 0 0 0.18 0.18 {}
+T {twice the VBN unit length, about 0.3 IR} 110 -90 0 0 0.18 0.18 {}
 T {about 0.95 MOhm, near 0.12 V. Cuts the
 noise of M1 and of VBP by (1 + gm RS)^2,
 and tracks R1 of the reference} 450 -420 0 0 0.18 0.18 {}
@@ -26,7 +26,7 @@ C {ipin.sym} -230 -250 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -230 -220 0 0 {name=p4 lab=VBN}
 C {opin.sym} -250 -190 0 0 {name=p5 lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3
-l=10u
+l=20u
 w=0.3u
 ng=1
 m=1
@@ -34,7 +34,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M4
-l=20u
+l=40u
 w=0.3u
 ng=1
 m=1
