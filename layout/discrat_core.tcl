@@ -13,7 +13,9 @@ foreach leaf {discrat_iref discrat_mirror discrat_switch discrat_detector discra
 }
 
 set via23 [device via metalbot metal2 metaltop metal3]
+set via34 [device via metalbot metal3 metaltop metal4]
 set via13 [device via metalbot metal1 metaltop metal3]
+set decap [device sg13_lv_pmos w 5 l 2 topc 1 botc 0]
 
 begin_cell discrat_core
 
@@ -42,158 +44,210 @@ proc stack {x y} {
 }
 
 # ------------------------------------------------------------------
-# Leaves
+# Floorplan
 # ------------------------------------------------------------------
+# One column of leaves 105.5 um wide between the supply trunks at the
+# left edge and the bias channel beside the array: the reference at the
+# top, furthest from the logic pins, the mirror under it, and the
+# detector and switch in the bottom row with the switch against the
+# array, so that the CREF and CCHK straps stay a few um long.
 
-# Array at the right, full height. Its row-1 buses (CREF on Metal3 at
-# y 31.71, CCHK on Metal2 at y 36.71) are tapped at the left edge, so
-# the switch sits at that height and both straps stay short.
-set array_x 112.0
+set column_x  16.0
+set channel_x 123.5
+set array_x   129.0
+
+set switch_w  27.0
+set switch_x  [expr {$array_x - 2.0 - $switch_w}]
+set switch_y  7.35
+
+set detector_w 34.4
+set detector_h 15.1
+set detector_x [expr {$switch_x - 3.5 - $detector_w}]
+set detector_y $switch_y
+
+set mirror_y 37.0
+set iref_y   84.5
+
 place discrat_caparray $array_x 0
-
-# Switch between the array and the CX pin, logic pins below it
-set switch_x 80.0
-set switch_y 15.51
-place discrat_switch $switch_x $switch_y
-
-# Mirror over the switch, OUT straight above the switch's SENSE pin
-set mirror_x 72.06
-set row_y    38.0
-place discrat_mirror $mirror_x $row_y
-
-# Detector beside the mirror, its input device at the SENSE end and
-# PULSE leaving at the far side towards its pin
-place discrat_detector 35.66 $row_y
-
-# Reference at the top left, furthest from the logic pins
-set iref_y 63.05
-place discrat_iref 0 $iref_y
+place discrat_switch   $switch_x $switch_y
+place discrat_detector $detector_x $detector_y
+place discrat_mirror   $column_x $mirror_y
+place discrat_iref     $column_x $iref_y
 
 # ------------------------------------------------------------------
 # Capacitor nets
 # ------------------------------------------------------------------
 
-# CREF straight into the array's Metal3 trunk
-wire metal2 99.9 31.71 113.0 31.71 0.3
-land $via23 metal2 metal3 113.0 31.71
-tag CREF metal2 104.0 31.56 105.0 31.86
+# The switch's CREF pin is level with the array's, so CREF is one
+# straight strap. CCHK climbs 4.4 um to its own pin; both straps are
+# Metal2 of the switch's pin width.
+set cref_y [expr {$switch_y + 24.0}]
+rect metal2 [expr {$switch_x + 26.5}] [expr {$cref_y - 0.15}] [expr {$array_x + 0.8}] [expr {$cref_y + 0.15}]
+tag CREF metal2 [expr {$switch_x + 27.2}] [expr {$cref_y - 0.15}] [expr {$switch_x + 27.6}] [expr {$cref_y + 0.15}]
 
-# CCHK up to the array's row-1 bus on Metal2, over the CREF trunk
-rect metal2 99.9 32.21 101.3 32.71
-wire metal2 101.1 32.21 101.1 36.91 0.4
-wire metal2 100.9 36.71 116.6 36.71 0.4
-tag CCHK metal2 104.0 36.51 105.0 36.91
+set cchk_y [expr {$switch_y + 24.6}]
+rect metal2 [expr {$switch_x + 26.5}] [expr {$cchk_y - 0.15}] [expr {$switch_x + 28.3}] [expr {$cchk_y + 0.15}]
+wire metal2 [expr {$switch_x + 28.15}] [expr {$cchk_y - 0.15}] [expr {$switch_x + 28.15}] 36.6 0.3
+rect metal2 [expr {$switch_x + 28.0}] 36.1 [expr {$array_x + 0.8}] 36.6
+tag CCHK metal2 [expr {$array_x - 0.6}] 36.1 [expr {$array_x - 0.2}] 36.6
 
-# CX to its pin at the left edge
-rect metal2 0 31.46 80.0 31.96
-pin CX 6 metal2 0 31.46 0.5 31.96
+# CX leaves the switch at its left edge and drops to its pin at the
+# bottom edge on Metal3, clear of the detector row
+set cx_x [expr {$switch_x - 0.8}]
+set cx_y [expr {$switch_y + 16.44}]
+rect metal2 [expr {$cx_x - 0.25}] [expr {$cx_y - 0.25}] [expr {$switch_x + 0.5}] [expr {$cx_y + 0.25}]
+land $via23 metal2 metal3 $cx_x $cx_y
+wire metal3 $cx_x 0 $cx_x $cx_y 0.5
+pin CX 6 metal3 [expr {$cx_x - 0.25}] 0 [expr {$cx_x + 0.25}] 0.5
 
 # ------------------------------------------------------------------
 # Sense node
 # ------------------------------------------------------------------
+# The mirror's OUT comes down the gap left of the column on Metal3 and
+# runs along the top of the bottom row to the switch. The detector's
+# input, at its bottom edge, rises beside the switch to the same line.
 
-# Switch to mirror OUT directly, detector input by a strap under the
-# mirror row, clear of every control wire
-rect metal2 87.75 34.31 88.25 38.5
-wire metal2 68.06 38.5 68.06 36.3 0.5
-wire metal2 67.81 36.5 88.25 36.5 0.4
-tag SENSE metal2 76.0 36.3 77.0 36.7
+set sense_x 14.5
+set sense_y 35.5
+set out_y   [expr {$mirror_y + 41.55}]
+wire metal3 [expr {$sense_x - 0.15}] $out_y [expr {$column_x + 0.3}] $out_y 0.3
+wire metal3 $sense_x $sense_y $sense_x [expr {$out_y + 0.15}] 0.3
+wire metal3 [expr {$sense_x - 0.15}] $sense_y [expr {$switch_x + 14.52}] $sense_y 0.4
+land $via23 metal2 metal3 [expr {$switch_x + 14.27}] $sense_y
+wire metal2 [expr {$switch_x + 14.27}] [expr {$switch_y + 26.4}] [expr {$switch_x + 14.27}] $sense_y 0.5
+tag SENSE metal3 40.0 [expr {$sense_y - 0.2}] 41.0 [expr {$sense_y + 0.2}]
+
+set riser_x [expr {$switch_x - 3.0}]
+set input_x [expr {$detector_x + 32.4}]
+wire metal2 $input_x 5.3 $input_x [expr {$detector_y + 0.5}] 0.5
+wire metal2 [expr {$input_x - 0.25}] 5.5 [expr {$riser_x + 0.25}] 5.5 0.4
+land $via23 metal2 metal3 $riser_x 5.5
+wire metal3 $riser_x 5.5 $riser_x [expr {$sense_y + 0.2}] 0.3
 
 # ------------------------------------------------------------------
 # Bias lines
 # ------------------------------------------------------------------
+# VBP and VBN leave the reference at its right edge into the channel
+# beside the array, cross over the mirror on Metal4 and come down the
+# gap left of the column to the mirror's pins at its left edge and on
+# to the detector's at its top edge. A VSS line stands between the
+# channel and the array.
 
-# VBP and VBN leave the reference at its right edge and come down the
-# channel beside the array on Metal3, with a VSS line between them and
-# the array's CREF trunk
-rect metal2 104.9 143.05 106.6 143.55
-land $via23 metal2 metal3 106.4 143.3
-wire metal3 106.4 143.3 106.4 49.0 0.3
-land $via23 metal2 metal3 106.4 49.0
-wire metal2 63.71 49.0 106.6 49.0 0.4
-tag VBP metal2 90.0 48.8 91.0 49.2
+set vbp_x 11.5
+set vbn_x 13.0
+set vbp_channel $channel_x
+set vbn_channel [expr {$channel_x + 1.5}]
+set vbp_cross [expr {$mirror_y + 20.0}]
+set vbn_cross [expr {$mirror_y + 23.0}]
+set detector_top [expr {$detector_y + $detector_h}]
+set vbp_row [expr {$detector_top + 0.8}]
+set vbn_row [expr {$detector_top + 1.8}]
 
-rect metal2 104.9 123.65 107.6 124.15
-land $via23 metal2 metal3 107.4 123.9
-wire metal3 107.4 123.9 107.4 50.5 0.3
-land $via23 metal2 metal3 107.4 50.5
-wire metal2 54.81 50.5 107.6 50.5 0.4
-tag VBN metal2 90.0 50.3 91.0 50.7
+foreach {net gap channel cross leave pin row drop} [list \
+        VBP $vbp_x $vbp_channel $vbp_cross [expr {$iref_y + 80.25}] [expr {$mirror_y + 32.1}] $vbp_row 17.9 \
+        VBN $vbn_x $vbn_channel $vbn_cross [expr {$iref_y + 60.85}] [expr {$mirror_y + 40.5}] $vbn_row 19.4] {
+    rect metal2 [expr {$column_x + 105.0}] [expr {$leave - 0.25}] [expr {$channel + 0.25}] [expr {$leave + 0.25}]
+    land $via23 metal2 metal3 $channel $leave
+    wire metal3 $channel [expr {$cross - 0.15}] $channel $leave 0.3
+    land $via34 metal3 metal4 $channel $cross
+    wire metal4 $gap $cross $channel $cross 0.3
+    land $via34 metal3 metal4 $gap $cross
+    wire metal3 $gap $row $gap $pin 0.3
+    land $via23 metal2 metal3 $gap $pin
+    wire metal2 [expr {$gap - 0.2}] $pin [expr {$column_x + 0.3}] $pin 0.4
+    land $via23 metal2 metal3 $gap $row
+    set x [expr {$detector_x + $drop}]
+    wire metal2 [expr {$gap - 0.2}] $row [expr {$x + 0.25}] $row 0.4
+    wire metal2 $x [expr {$detector_top - 0.5}] $x [expr {$row + 0.2}] 0.5
+    tag $net metal4 60.0 [expr {$cross - 0.15}] 61.0 [expr {$cross + 0.15}]
+}
 
-# Drops to the detector's pins at its top edge
-rect metal2 63.71 45.5 64.21 49.2
-rect metal2 54.81 45.5 55.31 50.7
-
-# Drops to the mirror's pins at its left edge, VBN on Metal3 over VBP
-wire metal2 70.6 49.2 70.6 38.95 0.4
-rect metal2 70.4 38.95 72.66 39.45
-land $via23 metal2 metal3 71.4 50.5
-wire metal3 71.4 50.5 71.4 41.65 0.3
-land $via23 metal2 metal3 71.4 41.65
-rect metal2 71.4 41.4 72.66 41.9
-
-# VSS beside the bias lines
-wire metal3 108.4 47.7 108.4 143.8 0.4
-wire metal2 71.1 47.9 108.6 47.9 0.4
-land $via23 metal2 metal3 108.4 47.9
-wire metal2 54.5 51.6 108.6 51.6 0.4
-land $via23 metal2 metal3 108.4 51.6
+# VSS shield beside the channel, from the reference's rail
+set shield_x [expr {$channel_x + 3.5}]
+wire metal3 $shield_x [expr {$mirror_y + 18.0}] $shield_x [expr {$iref_y + 83.0}] 0.4
+rect metal1 [expr {$column_x + 105.0}] $iref_y [expr {$shield_x + 0.4}] [expr {$iref_y + 1.2}]
+stack $shield_x [expr {$iref_y + 0.6}]
 
 # ------------------------------------------------------------------
 # Logic pins
 # ------------------------------------------------------------------
 
 # DISCH, MODE and TEST drop from the switch to the bottom edge
-rect metal2 80.55 0 81.05 16.01
-rect metal2 83.55 0 84.05 16.01
-rect metal2 92.35 0 92.85 16.01
-pin DISCH 3 metal2 80.55 0 81.05 0.5
-pin MODE  4 metal2 83.55 0 84.05 0.5
-pin TEST  5 metal2 92.35 0 92.85 0.5
+foreach {name index offset} {DISCH 3 0.8 MODE 4 3.8 TEST 5 12.6} {
+    set x [expr {$switch_x + $offset}]
+    wire metal2 $x 0 $x [expr {$switch_y + 0.5}] 0.5
+    pin $name $index metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+}
 
-# DISCH up to the detector. The detector sits on the SENSE side of the
-# switch and the logic pins below it, so this one control wire must
-# cross CX. It does so once, on Metal3, and DISCH is static through
-# both ramps, so the crossing carries no charge into CX mid-pulse.
-wire metal2 43.46 8.2 81.05 8.2 0.4
-wire metal2 43.46 8.0 43.46 30.5 0.4
-land $via23 metal2 metal3 43.46 30.5
-wire metal3 43.46 30.5 43.46 32.9 0.3
-land $via23 metal2 metal3 43.46 32.9
-wire metal2 43.46 32.9 43.46 38.5 0.4
+# DISCH to the detector under the row. It crosses CX once, on Metal2
+# under Metal3, and is static through both ramps.
+set disch_x [expr {$detector_x + 7.8}]
+wire metal2 $disch_x 3.8 $disch_x [expr {$detector_y + 0.5}] 0.5
+wire metal2 [expr {$disch_x - 0.25}] 4.0 [expr {$switch_x + 1.05}] 4.0 0.4
 
-# PULSE straight out at the left edge, above CX
-rect metal2 0 41.2 36.16 41.7
-pin PULSE 7 metal2 0 41.2 0.5 41.7
+# PULSE straight out at the left edge
+set pulse_y [expr {$detector_y + 3.45}]
+wire metal2 0 $pulse_y [expr {$detector_x + 0.5}] $pulse_y 0.5
+pin PULSE 7 metal2 0 [expr {$pulse_y - 0.25}] 0.5 [expr {$pulse_y + 0.25}]
+
+# ------------------------------------------------------------------
+# VDDA decoupling
+# ------------------------------------------------------------------
+# A PMOS with its gate on VSS in the free end of the bottom row. Besides
+# decoupling VDDA it gives the VSS net gate area: the switch's clamp
+# gates on VSS alone are 0.23 um2 against the array's grounded cover,
+# which breaks the kit's antenna ratio Ant.e.
+
+set decap_x 38.0
+set decap_y 19.0
+place $decap $decap_x $decap_y
+rect nwell 34.0 [expr {$decap_y - 2.905}] [expr {$decap_x + 1.65}] [expr {$decap_y + 2.715}]
+box values 34.6um [expr {$decap_y - 2.5}]um 35.2um [expr {$decap_y + 2.0}]um
+paint nsubdiffcont
+box grow c 0.07um
+paint nsubdiff
+rect metal1 34.5 15.0 35.3 [expr {$decap_y + 2.1}]
+foreach side {-1 1} {
+    set x [expr {$decap_x + $side * 1.19}]
+    rect metal1 [expr {$x - 0.15}] 15.0 [expr {$x + 0.15}] [expr {$decap_y - 2.4}]
+}
+rect metal1 [expr {$decap_x - 0.94}] [expr {$decap_y + 2.52}] [expr {$decap_x + 0.94}] [expr {$decap_y + 3.9}]
+rect metal1 6.6 [expr {$decap_y + 3.5}] [expr {$decap_x + 0.94}] [expr {$decap_y + 3.9}]
+stack 7.0 [expr {$decap_y + 3.7}]
 
 # ------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------
+# VDDA and VSS trunks on Metal3 at the left edge, tied to each leaf's
+# Metal1 rails. VSS joins the array's rail by a Metal4 bus along the
+# bottom edge, over the pins.
 
-# VDDA trunk on Metal3 at the left edge, fed to every leaf's top rail
-wire metal3 3.0 33.81 3.0 153.05 2.0
-rect metal1 2.0 45.0 35.66 46.0
-rect metal1 70.06 43.4 72.06 46.0
-rect metal1 2.0 33.81 80.0 34.81
-stack 3.0 152.45
-stack 3.0 45.5
-stack 3.0 34.31
-pin VDDA 1 metal3 2.0 152.05 4.0 153.05
+set top [expr {$iref_y + 91.2}]
+set vdda_rails [list \
+    [expr {$detector_y + 7.0}] $detector_x \
+    [expr {$switch_y + 25.9}] $switch_x \
+    [expr {$mirror_y + 44.6}] $column_x \
+    [expr {$iref_y + 90.0}] $column_x]
+set vss_rails [list \
+    $detector_y $detector_x \
+    $mirror_y $column_x \
+    $iref_y $column_x]
 
-# VSS trunk beside it, down to a Metal3 bus along the bottom edge that
-# joins the array's own Metal3 strip over its rail
-wire metal3 7.0 0 7.0 64.25 2.0
-rect metal3 6.0 0 118.5 1.5
-rect metal1 6.0 38.0 35.66 39.0
-rect metal1 70.06 38.0 72.06 39.0
-rect metal1 6.0 15.51 80.0 16.51
-stack 7.0 63.65
-stack 7.0 38.5
-stack 7.0 16.01
+wire metal3 3.0 [expr {$detector_y + 7.0}] 3.0 $top 2.0
+foreach {y x} $vdda_rails {
+    rect metal1 2.0 $y [expr {$x + 0.5}] [expr {$y + 1.0}]
+    stack 3.0 [expr {$y + 0.5}]
+}
+pin VDDA 1 metal3 2.0 [expr {$top - 1.0}] 4.0 $top
+
+wire metal3 7.0 0 7.0 [expr {$iref_y + 1.2}] 2.0
+foreach {y x} $vss_rails {
+    rect metal1 6.0 $y [expr {$x + 0.5}] [expr {$y + 1.0}]
+    stack 7.0 [expr {$y + 0.5}]
+}
+rect metal1 [expr {$detector_x + $detector_w - 0.5}] $detector_y [expr {$switch_x + 0.5}] [expr {$detector_y + 1.0}]
+rect metal4 6.0 0 [expr {$array_x + 4.0}] 1.5
+land $via34 metal3 metal4 7.0 0.75
 pin VSS 2 metal3 6.0 0 8.0 1.5
-
-# Reference's VSS rail on to the shield line beside the bias lines
-rect metal1 105.5 63.05 108.8 64.25
-stack 108.4 63.65
 
 finish_cell discrat_core

@@ -11,6 +11,10 @@ xswitch   VDDA VSS DISCH MODE TEST SENSE CX CREF CCHK discrat_switch
 xdetector VDDA VSS VBP VBN SENSE DISCH PULSE       discrat_detector
 xarray    CREF CCHK VSS                            discrat_caparray
 
+* VDDA decoupling, whose gate also gives the VSS net the gate area that
+* the kit's antenna ratio needs against the array's grounded cover
+xdecap    VDDA VSS VDDA VDDA sg13_lv_pmos w=5u l=2u ng=1 m=1
+
 * Wire loads between blocks, from the extraction of the drawn core less
 * its leaves' own (make wireloads before commit d92cdbb, C only)
 xwsense  SENSE VSS cparasitic c=1.8f
