@@ -133,3 +133,63 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 
 6.5 Code noise above one LSB
    The noise estimate gave 2.6 and 3.7 LSB rms of code noise for a single conversion at 7.82 and 11.79 pF at tt, quantisation and kT/C included, most of it the detector's input noise at the crossing. Quieting the reference's noise showed where it comes from (`make noise-variants`, tt, leaves extracted, on the circuits of commit 4e6b824). With a noiseless VBP and VBN at the detector the code noise at 11.79 pF fell only from 3.72 to 3.31 LSB, because the detector's own noise still gave 2.19 LSB and the mirror's share rose from 2.12 to 2.45 LSB once the detector's correlated kick on SENSE was gone. With the whole reference noiseless it fell to 2.63 LSB, the mirror's own devices then giving 1.41 LSB. Filtering the detector's bias alone could not reach one LSB. The cause is the charge of each pulse at a trip near 0.4 V together with a charging current of about 5.9 times shot noise, so the fix raises the trip and quiets both the current and the detector.
+
+7 Raised trip and quiet bias
+============================
+
+7.1 Follower without headroom at slow
+   With M1 of the reference at 0.5/20 um, VBN rose and the follower M2 kept only 34.9 mV over saturation at slow, under the 50 mV of reference_headroom. The PMOS unit of the reference went from 2/4 um to 4/4 um, which lowers VBP's gate drive and gives 68 mV.
+
+7.2 Cascode sink sized for the old unit
+   The mirror's cascode bias sink stayed at 0.3/5 um when M1 became 20 um long, so it carried about 450 nA, twice the reference current. It is now 0.3/40 um with a 0.3/20 um diode and runs at about 0.3 of IR.
+
+7.3 Stale replica in the loop bench
+   The refloop bench's replica of M1 was still 5 um long after the change, so its headroom figure no longer described the reference. The bench's replicas copy the 0.5/20 um M1 and the 4/4 um PMOS unit.
+
+7.4 Short input pair spread the trip
+   A stacked input pair of 3/5 um brought the trip at fast down to 0.367 V and the span there to 9.75 us, under 10.24 us. Pairs of 3.5/10 um spread the trip less between slow and fast (0.25 V against 0.29 V).
+
+7.5 Starve capacitance and the delay bend
+   A larger gate capacitance on the starved node lowers the detector's noise in .noise but bends its delay with the slope. After extraction the bend at slow reached the 0.03% row, so the capacitance is held at a 3/1.2 um gate, about 45 fF.
+
+7.6 Bias filter at the detector
+   A low-pass on VBP inside the detector was tried and dropped. Its own kT/C noise appears about twice at the input, and a corner low enough for that noise to cancel between the two pulses settles too slowly for the first conversion after power-up.
+
+7.7 Antenna ratio on VSS
+   The kit's antenna deck found Ant.e on Metal5, TopMetal1 and TopMetal2 at the clamps of the switch. Their grounded gates (0.23 um2 in all) are the only gates on VSS, and the array's grounded cover puts about 72,000 um2 of metal on that net. A 5/2 um PMOS with its gate on VSS now decouples VDDA in the core and gives the net 10 um2 of gate area.
+
+8 Array and switch repairs
+==========================
+
+8.1 Straps over the array
+   A TopMetal2 strap over the array added about 8 fF a unit, enough to move CREF out of its row. The grounded TopMetal2 cover that stops this is split into strips 5.2 um apart to meet TM2.bR and Slt.c, and the units were set again to 25.40 um with the cover in place.
+
+8.2 Floating cover
+   The cover first floated, because a 1 um TopVia2 square was too small for Magic to write a cut. Magic needs 1.9 um.
+
+8.3 CREF and CCHK wired on different metals
+   CREF ran on Metal3 and CCHK on Metal2, 18.90 against 20.13 fF of wiring a unit, which offset the test-mode ratio by +0.12%. Both now run on equal Metal3 buses with 28.4 fF a unit, and the offset is +0.0013% at tt on the extracted array.
+
+8.4 Coupling counted against both nets
+   The array bench charged CREF and CCHK at once and so counted their coupling against each. It now charges one net at a time.
+
+8.5 Offset hidden from the mismatch bench
+   The drawn array sits in both the sample and its mismatch-free twin, so its offset against 4/9 cancelled. The bench now measures the offset on the twin's models and moves the twin to an exact 4/9 before it compares.
+
+8.6 Longer switches leak more
+   Lengthening the lv NMOS off switches raised their leakage, because of the halo implant: at ff, 85 C, 0.8 V and 1 um width it is 1.3 nA at l = 0.13 um and 7.5 nA at l = 0.3 um. The off switches on SENSE are stacked minimum-length devices instead, which brings the leakage on SENSE at fast from 18 to 4.9 nA.
+
+8.7 Short select pairs at slow
+   Select pairs of 0.4/0.13 um barely conduct near the trip at slow, and their mismatch moved the test-mode ratio by up to 2%. They are 1/0.3 um.
+
+8.8 Clamps on one net only
+   Secondary clamps on CX alone changed the load of the transducer pulse against the reference pulse and gave a 0.1% gain error at fast. CREF and CCHK carry the same clamps.
+
+8.9 Antenna diode model in transient
+   The kit's dantenna model misbehaves in reverse bias and stops transient runs. The clamps to VSS are a grounded-gate NMOS pair.
+
+8.10 Switch bench stalled from uic
+   The fast switch run stalled when started with uic. The bench starts from an operating point with .ic.
+
+8.11 Gate pad on narrow devices
+   The gate pads of the 0.3 um wide switch devices failed M2.b. A gate_to_polycont of 0.38 um clears it.
