@@ -63,12 +63,13 @@ lbondr  rbond rsensor 2n
 csensr  rsensor 0 11.79p
 
 * The clamps at the CX entry alone, at the schematic's sizes, held at
-* 0.8 V: the grounded-gate NMOS stack to VSS and the dpantenna to VDDA
+* 0.8 V: the grounded-gate NMOS stack to VSS and the gate-tied PMOS to
+* VDDA
 vclampn nclamp 0 0.8
 xclampa nclamp 0 nmiddle 0 sg13_lv_nmos w=0.3u l=0.13u
 xclampb nmiddle 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
 vclampp pclamp 0 0.8
-xclampp pclamp vdda dpantenna w=0.78u l=2u
+xclampp pclamp vdda vdda vdda sg13_lv_pmos w=0.78u l=0.5u
 
 * ------------------------------------------------------------------
 * Capacitance on SENSE
@@ -94,11 +95,11 @@ let leak_sense_na = leak_cx_na
 if abs(leak_ref_na) > abs(leak_cx_na)
   let leak_sense_na = leak_ref_na
 end
-let diode_leak_pa = (abs(i(vclampn)) + abs(i(vclampp))) * 1e12
+let clamp_leak_pa = (abs(i(vclampn)) + abs(i(vclampp))) * 1e12
 echo "leak_cx_na = $&leak_cx_na"
 echo "leak_ref_na = $&leak_ref_na"
 echo "leak_sense_na = $&leak_sense_na"
-echo "diode_leak_pa = $&diode_leak_pa"
+echo "clamp_leak_pa = $&clamp_leak_pa"
 
 ac lin 1 1k 1k
 let sense_ff = imag(-i(vload)) / 1m / (2 * pi * 1e3) * 1e15

@@ -30,7 +30,7 @@ set pass_n   [device sg13_lv_nmos w 0.4 l 0.13 topc 0 botc 1 gate_to_polycont 0.
 set select_n [device sg13_lv_nmos w 1 l 0.3 topc 0 botc 1]
 set hold_n   [device sg13_lv_nmos w 0.3 l 0.13 topc 0 botc 1 gate_to_polycont 0.38]
 set pass_p   [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
-set clamp_p  [device dpantenna w 0.78 l 2]
+set clamp_p  [device sg13_lv_pmos w 0.78 l 0.5 topc 1 botc 0]
 set entry    [device rppd w 2 l 2 bar 0]
 set logic_n  [device sg13_lv_nmos w 0.5 l 0.13 topc 1 botc 0 gate_to_polycont 0.34]
 set inv_p    [device sg13_lv_pmos w 1 l 0.13 topc 0 botc 1]
@@ -57,7 +57,7 @@ set t3 9.65
 set t4 10.1
 set t5 10.55
 
-# Switch slices: NMOS rows, PMOS row, diode, guard ring boxes
+# Switch slices: NMOS rows, PMOS row, clamp, guard ring boxes
 set ring_n  12.4
 set row_c   13.4
 set row_g   14.9
@@ -65,7 +65,7 @@ set row_s   16.8
 set ring_nt 18.1
 set ring_p  19.2
 set row_p   20.5
-set row_d   21.2
+set row_d   22.0
 set ring_pt 23.2
 
 # Capacitor tracks and SENSE strap on Metal3, CREF below CCHK as at
@@ -105,7 +105,7 @@ rise 0.3 [expr {$height - 0.5}]
 # Switch slices
 # ------------------------------------------------------------------
 # Each node has its NMOS pairs in a p+ ring to VSS and its PMOS and
-# dpantenna in an n-well ringed by n+ to VDDA, which keeps current
+# clamp PMOS in an n-well ringed by n+ to VDDA, which keeps current
 # injected at the CX pin out of devices of the other type. CREF and
 # CCHK are drawn like CX, so that all three pulses see the same
 # parasitics and leakage.
@@ -186,14 +186,16 @@ proc slice {x node sel selb {diode 1}} {
     hwire metal2 $row_p $node_x [column $b 0.13 -1]
     vwire metal2 $node_x $row_s [expr {$row_p + 0.1}]
 
-    # dpantenna from the node to the well, its own ring on the n+ ring
+    # Clamp PMOS above the pass PMOS, node on the left, gate and source
+    # on the n+ ring
     if {$diode} {
-        set xd [expr {$x + 1.6}]
-        place $clamp_p $xd $row_d
+        set xc [expr {$x + 2.5}]
+        put $clamp_p $xc $row_d top
         vwire metal2 $node_x [expr {$row_p - 0.1}] [expr {$row_d + 0.15}]
-        hwire metal2 $row_d [expr {$node_x - 0.1}] [expr {$xd + 0.15}]
-        via via1 $xd $row_d
-        area metal1 $left [expr {$row_d - 0.1}] [expr {$xd - 0.6}] [expr {$row_d + 0.1}]
+        hwire metal2 $row_d [expr {$node_x - 0.1}] [strip $xc 0.5 -1]
+        set source [strip $xc 0.5 1]
+        area metal1 [expr {$xc - 0.2}] [expr {$row_d + 0.6}] [expr {$source + 0.1}] $ring_pt
+        area metal1 [expr {$source - 0.1}] $row_d [expr {$source + 0.1}] $ring_pt
     }
 
     # Rings to the rails

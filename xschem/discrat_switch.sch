@@ -236,9 +236,11 @@ C {lab_pin.sym} 100 770 0 0 {name=l274 sig_type=std_logic lab=CX_INNER}
 T {rppd of about 300 Ohm limits
 the current into the inner clamps} 130 780 0 0 0.2 0.2 {}
 T {Each capacitor node carries the same clamps, a grounded-gate NMOS pair
-to VSS and a dpantenna to VDDA, so each pulse sees the same clamp leakage
-and it cancels in the ratio. The kit's dantenna is not used: its ngspice
-model jumps by 0.17 nA at -3 Vt in reverse and stops transient runs.} 400 600 0 0 0.2 0.2 {}
+to VSS and a gate-tied 0.78/0.5 um PMOS to VDDA, so each pulse sees the same
+clamp load. The PMOS drain junction is the diode to VDDA, and its 0.5 um
+length keeps the leakage near 0.3 nA at fast and 85 C. The kit's dantenna
+and dpantenna are not used because their ngspice models stopped transient
+runs with "timestep too small".} 400 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MN25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 710 0 0 {name=l275 sig_type=std_logic lab=CX_INNER}
 C {lab_pin.sym} 380 740 0 0 {name=l276 sig_type=std_logic lab=VSS}
@@ -249,9 +251,11 @@ C {lab_pin.sym} 570 710 0 0 {name=l279 sig_type=std_logic lab=CLAMP_CX}
 C {lab_pin.sym} 530 740 0 0 {name=l280 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 770 0 0 {name=l281 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 740 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/dpantenna.sym} 650 740 0 0 {name=D1 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
-C {lab_pin.sym} 650 770 0 0 {name=l283 sig_type=std_logic lab=CX_INNER}
-C {lab_pin.sym} 650 710 0 0 {name=l284 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 740 0 0 {name=MP15 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 770 0 0 {name=l305 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 630 740 0 0 {name=l306 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 670 710 0 0 {name=l307 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 670 740 0 0 {name=l308 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 740 0 0 {name=MN27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 710 0 0 {name=l285 sig_type=std_logic lab=CREF}
 C {lab_pin.sym} 680 740 0 0 {name=l286 sig_type=std_logic lab=VSS}
@@ -262,9 +266,11 @@ C {lab_pin.sym} 870 710 0 0 {name=l289 sig_type=std_logic lab=CLAMP_CREF}
 C {lab_pin.sym} 830 740 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 770 0 0 {name=l291 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 740 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/dpantenna.sym} 950 740 0 0 {name=D2 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
-C {lab_pin.sym} 950 770 0 0 {name=l293 sig_type=std_logic lab=CREF}
-C {lab_pin.sym} 950 710 0 0 {name=l294 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 740 0 0 {name=MP16 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 770 0 0 {name=l309 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 930 740 0 0 {name=l310 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 970 710 0 0 {name=l311 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 970 740 0 0 {name=l312 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 740 0 0 {name=MN29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 710 0 0 {name=l295 sig_type=std_logic lab=CCHK}
 C {lab_pin.sym} 980 740 0 0 {name=l296 sig_type=std_logic lab=VSS}
@@ -275,6 +281,8 @@ C {lab_pin.sym} 1170 710 0 0 {name=l299 sig_type=std_logic lab=CLAMP_CCHK}
 C {lab_pin.sym} 1130 740 0 0 {name=l300 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 770 0 0 {name=l301 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 740 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/dpantenna.sym} 1250 740 0 0 {name=D3 model=dpantenna l=2e-6 w=0.78e-6 spiceprefix=X}
-C {lab_pin.sym} 1250 770 0 0 {name=l303 sig_type=std_logic lab=CCHK}
-C {lab_pin.sym} 1250 710 0 0 {name=l304 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 740 0 0 {name=MP17 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 770 0 0 {name=l313 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 1230 740 0 0 {name=l314 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1270 710 0 0 {name=l315 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1270 740 0 0 {name=l316 sig_type=std_logic lab=VDDA}
