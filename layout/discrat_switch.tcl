@@ -195,7 +195,8 @@ proc slice {x node sel selb {diode 1}} {
         hwire metal2 $row_d [expr {$node_x - 0.1}] [strip $xc 0.5 -1]
         set source [strip $xc 0.5 1]
         area metal1 [expr {$xc - 0.2}] [expr {$row_d + 0.6}] [expr {$source + 0.1}] $ring_pt
-        area metal1 [expr {$source - 0.1}] $row_d [expr {$source + 0.1}] $ring_pt
+        area metal1 [expr {$source - 0.225}] $row_d [expr {$source + 0.1}] $ring_pt
+        area metal2 [expr {$xc - 0.14}] [expr {$row_d + 0.465}] [expr {$xc + 0.14}] [expr {$row_d + 1.05}]
     }
 
     # Rings to the rails
