@@ -104,12 +104,12 @@ rise 0.3 [expr {$height - 0.5}]
 # ------------------------------------------------------------------
 # Switch slices
 # ------------------------------------------------------------------
-# Each node has its NMOS pairs in a p+ ring to VSS and its PMOS and
+# Each node has its NMOS pairs in a p+ ring to VSS and its pass and
 # clamp PMOS in an n-well ringed by n+ to VDDA, which keeps current
 # injected at the CX pin out of devices of the other type. CREF and
 # CCHK are drawn like CX, so that all three pulses see the same
 # parasitics and leakage.
-proc slice {x node sel selb {diode 1}} {
+proc slice {x node sel selb {clamp 1}} {
     global pass_n select_n hold_n pass_p clamp_p ring_n ring_nt ring_p ring_pt
     global row_c row_g row_s row_p row_d height
     set left  [expr {$x + 0.3}]
@@ -188,7 +188,7 @@ proc slice {x node sel selb {diode 1}} {
 
     # Clamp PMOS above the pass PMOS, node on the left, gate and source
     # on the n+ ring
-    if {$diode} {
+    if {$clamp} {
         set xc [expr {$x + 2.5}]
         put $clamp_p $xc $row_d top
         vwire metal2 $node_x [expr {$row_p - 0.1}] [expr {$row_d + 0.15}]
@@ -196,6 +196,8 @@ proc slice {x node sel selb {diode 1}} {
         set source [strip $xc 0.5 1]
         area metal1 [expr {$xc - 0.2}] [expr {$row_d + 0.6}] [expr {$source + 0.1}] $ring_pt
         area metal1 [expr {$source - 0.225}] $row_d [expr {$source + 0.1}] $ring_pt
+
+        # The lone gate pad's Metal2 is lengthened to its minimum area (M2.d)
         area metal2 [expr {$xc - 0.14}] [expr {$row_d + 0.465}] [expr {$xc + 0.14}] [expr {$row_d + 1.05}]
     }
 
