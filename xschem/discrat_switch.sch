@@ -251,11 +251,11 @@ C {lab_pin.sym} 570 710 0 0 {name=l279 sig_type=std_logic lab=CLAMP_CX}
 C {lab_pin.sym} 530 740 0 0 {name=l280 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 770 0 0 {name=l281 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 740 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 740 0 0 {name=MP15 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 670 770 0 0 {name=l305 sig_type=std_logic lab=CX_INNER}
-C {lab_pin.sym} 630 740 0 0 {name=l306 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 670 710 0 0 {name=l307 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 670 740 0 0 {name=l308 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 860 0 0 {name=MP15 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 890 0 0 {name=l305 sig_type=std_logic lab=CX_INNER}
+C {lab_pin.sym} 380 860 0 0 {name=l306 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 420 830 0 0 {name=l307 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 420 860 0 0 {name=l308 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 740 0 0 {name=MN27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 710 0 0 {name=l285 sig_type=std_logic lab=CREF}
 C {lab_pin.sym} 680 740 0 0 {name=l286 sig_type=std_logic lab=VSS}
@@ -266,11 +266,11 @@ C {lab_pin.sym} 870 710 0 0 {name=l289 sig_type=std_logic lab=CLAMP_CREF}
 C {lab_pin.sym} 830 740 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 770 0 0 {name=l291 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 740 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 740 0 0 {name=MP16 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 970 770 0 0 {name=l309 sig_type=std_logic lab=CREF}
-C {lab_pin.sym} 930 740 0 0 {name=l310 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 970 710 0 0 {name=l311 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 970 740 0 0 {name=l312 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 860 0 0 {name=MP16 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 890 0 0 {name=l309 sig_type=std_logic lab=CREF}
+C {lab_pin.sym} 680 860 0 0 {name=l310 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 720 830 0 0 {name=l311 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 720 860 0 0 {name=l312 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 740 0 0 {name=MN29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 710 0 0 {name=l295 sig_type=std_logic lab=CCHK}
 C {lab_pin.sym} 980 740 0 0 {name=l296 sig_type=std_logic lab=VSS}
@@ -281,8 +281,8 @@ C {lab_pin.sym} 1170 710 0 0 {name=l299 sig_type=std_logic lab=CLAMP_CCHK}
 C {lab_pin.sym} 1130 740 0 0 {name=l300 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 770 0 0 {name=l301 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 740 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 740 0 0 {name=MP17 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 770 0 0 {name=l313 sig_type=std_logic lab=CCHK}
-C {lab_pin.sym} 1230 740 0 0 {name=l314 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1270 710 0 0 {name=l315 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1270 740 0 0 {name=l316 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 860 0 0 {name=MP17 l=0.5u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 890 0 0 {name=l313 sig_type=std_logic lab=CCHK}
+C {lab_pin.sym} 980 860 0 0 {name=l314 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1020 830 0 0 {name=l315 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1020 860 0 0 {name=l316 sig_type=std_logic lab=VDDA}
