@@ -185,8 +185,8 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 8.8 Clamps on one net only
    Secondary clamps on CX alone changed the load of the transducer pulse against the reference pulse and gave a 0.1% gain error at fast. CREF and CCHK carry the same clamps.
 
-8.9 Antenna diode model in transient
-   The kit's dantenna model misbehaves in reverse bias and stops transient runs. The clamps to VSS are a grounded-gate NMOS pair.
+8.9 Antenna diode models in transient
+   The kit's dantenna model misbehaves in reverse bias and stops transient runs, so the clamps to VSS are a grounded-gate NMOS pair. The dpantenna diodes first used as clamps to VDDA stopped one mismatch sample with "timestep too small" (tt, leaves extracted, seed 12, on the CCHK diode at 47 us), and any ngspice error voids the row. They were replaced by gate-tied 0.78/0.5 um PMOS, whose drain junction is the diode to VDDA and whose channel adds to it, and all 20 seeds run.
 
 8.10 Switch bench stalled from uic
    The fast switch run stalled when started with uic. The bench starts from an operating point with .ic.
