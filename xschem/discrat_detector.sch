@@ -12,9 +12,11 @@ T {Restoring inverter} 560 -140 0 0 0.3 0.3 {}
 T {Crossing latch} 860 -140 0 0 0.3 0.3 {}
 T {Pulse gate} 1660 -140 0 0 0.3 0.3 {}
 T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
-T {VBP unit repeated,
-ISTARVE = 2 IR} -40 50 0 0 0.2 0.2 {}
-T {VBP unit repeated} 160 50 0 0 0.2 0.2 {}
+T {16 fingers of the 4u/4u
+VBP unit, weak inversion} -40 50 0 0 0.2 0.2 {}
+T {RS, 6 x 100u/0.5u rppd,
+divides VBP and own noise
+by (1 + gm RS)^2} 160 50 0 0 0.2 0.2 {}
 T {input over diode, equal
 long units, so the trip stays
 under 0.68 V at slow and
@@ -43,28 +45,27 @@ C {ipin.sym} -400 -100 0 0 {name=p6 lab=DISCH}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=PULSE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=4u
-w=2u
-ng=1
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=lifted}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=starve}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
+C {sg13g2_pr/rppd.sym} 200 -20 0 0 {name=RS[5:0]
+w=0.5e-6
+l=100e-6
+model=rppd
+body=VSS
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=starve}
-C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 200 -50 0 1 {name=l5 sig_type=std_logic lab=VDDA,TAP[4:0]}
+C {lab_pin.sym} 200 10 0 1 {name=l6 sig_type=std_logic lab=TAP[4:0],lifted}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
 l=10u
 w=3.5u
