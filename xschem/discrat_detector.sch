@@ -14,18 +14,19 @@ T {Pulse gate} 1660 -140 0 0 0.3 0.3 {}
 T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
 T {16 fingers of the 4u/4u
 VBP unit, weak inversion} -40 50 0 0 0.2 0.2 {}
-T {RS, 6 x 100u/0.5u rppd,
+T {RS, 6 x 100u/0.5u rppd, 0.1 V,
 divides VBP and own noise
 by (1 + gm RS)^2} 160 50 0 0 0.2 0.2 {}
 T {input over diode, equal
 long units, so the trip stays
 under 0.68 V at slow and
-above 0.4 V at fast} -40 250 0 0 0.2 0.2 {}
+above 0.4 V at fast, with
+about 280 nA of starve} -40 250 0 0 0.2 0.2 {}
 T {diode, lifts the
 trip by one VGS} -40 450 0 0 0.2 0.2 {}
-T {gate capacitance on starve,
-narrows the noise band,
-kept small for the bend} 160 250 0 0 0.2 0.2 {}
+T {small gate capacitance on
+starve, as M1 drain adds most;
+more fails the kick at fast} 160 250 0 0 0.2 0.2 {}
 T {small gate,
 light starve load} 560 50 0 0 0.2 0.2 {}
 T {small gate} 560 250 0 0 0.2 0.2 {}
@@ -68,7 +69,7 @@ C {lab_pin.sym} 200 -50 0 1 {name=l5 sig_type=std_logic lab=VDDA,TAP[4:0]}
 C {lab_pin.sym} 200 10 0 1 {name=l6 sig_type=std_logic lab=TAP[4:0],lifted}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
 l=10u
-w=3.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,7 +81,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M23
 l=10u
-w=3.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -91,8 +92,8 @@ C {lab_pin.sym} -20 400 0 0 {name=l92 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 430 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M24
-l=1.2u
-w=3u
+l=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
