@@ -14,7 +14,7 @@ T {Pulse gate} 1660 -140 0 0 0.3 0.3 {}
 T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
 T {16 fingers of the 4u/4u
 VBP unit, weak inversion} -40 50 0 0 0.2 0.2 {}
-T {RS, 6 x 100u/0.5u rppd, 0.1 V,
+T {RS, 6 x 100u/0.5u rppd, 0.09 V at tt,
 divides VBP and own noise
 by (1 + gm RS)^2} 160 50 0 0 0.2 0.2 {}
 T {input over diode, equal
