@@ -119,7 +119,7 @@ module controller_bench;
     // Prediction from the parameter file
     // ------------------------------------------------------------------
 
-    localparam int TABLE_SIZE = 64;
+    localparam int TABLE_SIZE = 160;
 
     real vth, v_start, cp, cw_cx, cw_cref, cw_cchk, cref, cchk, rise_delay;
     real current_volts [TABLE_SIZE];

@@ -12,7 +12,7 @@ module discrat_model (
     output logic pulse
 );
 
-    localparam int TABLE_SIZE = 64;
+    localparam int TABLE_SIZE = 160;
 
     // Parameters of one corner, SI units
     real vth;             // detector trip voltage
