@@ -14,9 +14,12 @@ T {Pulse gate} 1660 -140 0 0 0.3 0.3 {}
 T {Output buffer} 2060 -140 0 0 0.3 0.3 {}
 T {16 fingers of the 4u/4u
 VBP unit, weak inversion} -40 50 0 0 0.2 0.2 {}
-T {RS, 6 x 100u/0.5u rppd, 0.09 V at tt,
+T {RS, 15 x 39.84u/0.5u rppd, 0.09 V at tt,
 divides VBP and own noise
-by (1 + gm RS)^2} 160 50 0 0 0.2 0.2 {}
+by (1 + gm RS)^2. Split from
+6 x 100u to fit the row, each
+segment shortened so the extra
+heads (70 Ohm each) keep RS} 160 50 0 0 0.2 0.2 {}
 T {input over diode, equal
 long units, so the trip stays
 under 0.68 V at slow and
@@ -56,17 +59,17 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=lifted}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=starve}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/rppd.sym} 200 -20 0 0 {name=RS[5:0]
+C {sg13g2_pr/rppd.sym} 200 -20 0 0 {name=RS[14:0]
 w=0.5e-6
-l=100e-6
+l=39.84e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 -50 0 1 {name=l5 sig_type=std_logic lab=VDDA,TAP[4:0]}
-C {lab_pin.sym} 200 10 0 1 {name=l6 sig_type=std_logic lab=TAP[4:0],lifted}
+C {lab_pin.sym} 200 -50 0 1 {name=l5 sig_type=std_logic lab=VDDA,TAP[13:0]}
+C {lab_pin.sym} 200 10 0 1 {name=l6 sig_type=std_logic lab=TAP[13:0],lifted}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
 l=10u
 w=2.5u
