@@ -165,3 +165,73 @@ Three faults were found in the layout plan that would have broken the run once t
 ============
 
 ``make shorts`` runs the whole circuit at tt with the transducer pin tied to VDDA and then to VSS through 1 Ohm, and fails unless every conversion of each run ends with DONE and ERROR. In the last run, with the drawn leaves extracted, both conversions with the pin on VDDA ended with DONE, ERROR and counts of zero. With the pin on VSS the first conversion ran into the 200 us time-out and ended the same way, and the second START came while the controller was still busy, so it was ignored.
+
+5 Review of the drawn core and the noise estimate
+=================================================
+
+The drawn core and the noise estimate were read again after the first release, with the noise bench reproduced at tt and fast and varied in its deck. No finding broke a row of the specification. The findings and their cover are listed below. Figures named here come from the runs that the README names, on the leaves extracted unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1
+     - The noise estimate left out the counter's quantisation (0.27 and 0.33 LSB rms at 7.82 and 11.79 pF, tt) and the kT/C noise left on SENSE and the selected capacitor at the release (0.16 and 0.22 LSB).
+     - serious
+     - Both are added to the total of each capacitance as independent terms, by noise::quantisation and noise::thermal_charge, and the shot-noise floor and the charging current's noise factor F are printed beside them.
+     - tests/noise.test (cases quantisation, thermal, floor, figures). Noise bench at every corner.
+   * - N2
+     - The notes put three quarters of the detector's noise power on the reference through its starving PMOS. The code noise said less: with a noiseless VBP and VBN at the detector the code noise at 11.79 pF, tt, fell only from 3.72 to 3.31 LSB, and with the whole reference noiseless to 2.63 (``make noise-variants`` on the circuits of commit 4e6b824).
+     - serious
+     - The attribution is corrected in doc/failures.rst 6.5, the README and the datasheet from those runs. The fix works on the floor and on both noise sources at once.
+     - ``make noise-variants``, kept in the Makefile.
+   * - N3
+     - One conversion carried 2.5 to 5.5 LSB rms, and the floor of a pulse's charge at a trip of 0.31 to 0.41 V was 0.65 to 1.03 LSB with F = 1, while F was 3 to 6.
+     - serious
+     - The trip rises to about 1.4 VBN with a stacked input pair over a diode at the reference M1's density, the mirror's output unit and the detector's starving PMOS are degenerated in rppd, and the starving PMOS follow the reference's 4/4 um unit. Three attempts are recorded in doc/attempts/code_noise.rst.
+     - Rows code_noise_low and code_noise_high of signoff/discrat.toml at tt, slow and fast.
+   * - L5
+     - Nothing kept metal off the array. A TopMetal2 strap or the kit's filler over the CREF units adds 8 to 9 fF a unit and moves CREF out of its row.
+     - serious
+     - A grounded TopMetal2 cover in strips over the whole array, the units set again to 25.40 um with the cover in place. The clamps' grounded gates then met the cover's metal in the kit's antenna ratio, which a VDDA decoupling PMOS with its gate on VSS answers.
+     - Rows reference_capacitor and check_capacitor on the extracted array. ``make rules`` with the kit's antenna deck.
+   * - L6
+     - The CX-connected drains of the switch sat at the pin with no guard ring and no secondary protection.
+     - serious
+     - Guard rings round the CX-connected NMOS and PMOS, a 2/2 um rppd in series at the CX entry, a grounded-gate NMOS pair to VSS and a gate-tied PMOS to VDDA on CX, CREF and CCHK alike.
+     - Switch bench at every corner (clamp_leak_pa, leak_sense_na, rows switch_settling and switch_resistance). Conversion bench.
+   * - L7
+     - CREF ran on Metal3 and CCHK on Metal2, which offset the test-mode ratio by +0.12%, unseen by the mismatch bench.
+     - serious
+     - Equal Metal3 buses a unit on both nets. The array bench prints test_offset_pct, and the mismatch bench adds it to each sample's error.
+     - Array bench (test_offset_pct), row test_mismatch.
+   * - P1
+     - A trip held fixed would not track the current, which spreads 2.7 to 1 over the crossings.
+     - serious
+     - The trip is two gate-source voltages of devices at the reference M1's density, so it follows VBN, and the charging current follows VBN / R1.
+     - Linearity and conversion benches at every corner and crossing (doc/crossings.rst).
+   * - P2
+     - The switch leakage at 85 C adds shot noise inside the charging current.
+     - serious
+     - The off switches on SENSE are stacked minimum-length NMOS, which leak less than longer ones in this kit, 4.6 nA at fast against 18 nA before. PSP103's channel and junction noise sources carry that leakage's shot noise into the noise bench, whose switch is the drawn one.
+     - Switch bench (leak_sense_na). Noise bench.
+   * - P3
+     - A bias filter's kT/C noise and its bypass step would enter the code and the first conversion.
+     - serious
+     - No bias filter is used. The reference's noise is cut at its source by degeneration in the mirror and the detector (doc/failures.rst 7.6).
+     - Rows first_conversion, startup_held and startup_slow_ramp.
+   * - P5
+     - The raised trip breaks the project's trip-window rows (0.3 to 0.5 V), and the mirror bench's ramp stopped at 0.45 V.
+     - serious
+     - The window rows guarded the mirror's headroom and the detector's noise and slope. They give way to mirror_trip_margin (the mirror saturated 100 mV above the trip of the detector in the tree), the code-noise rows and detector_bend in transient, and crossing_detector_threshold has left signoff/pending with them. The mirror bench's ramp runs to the trip.
+     - Mirror, detector and noise benches at every corner.
+   * - A1
+     - The sign-off's DRC runs the kit's main and maximal decks but not its antenna deck, and density only where configured.
+     - minor
+     - ``make rules`` runs the kit's antenna deck on the core's GDS on one thread and fails on any violation. The README says what the sign-off's DRC ran and that density is left to chip fill.
+     - ``make rules`` in ``make test``.
