@@ -193,7 +193,7 @@ The drawn core and the noise estimate were read again after the first release, w
    * - N3
      - One conversion carried 2.5 to 5.5 LSB rms, and the floor of a pulse's charge at a trip of 0.31 to 0.41 V was 0.65 to 1.03 LSB with F = 1, while F was 3 to 6.
      - serious
-     - The trip rises to about 1.4 VBN with a stacked input pair over a diode at the reference M1's density, the mirror's output unit and the detector's starving PMOS are degenerated in rppd, and the starving PMOS follow the reference's 4/4 um unit. Three attempts are recorded in doc/attempts/code_noise.rst.
+     - The trip rises by a stacked input pair over a diode, so it is two gate-source voltages, the mirror's output unit and the detector's starving PMOS are degenerated in rppd, and the starving PMOS follow the reference's 4/4 um unit. Three attempts are recorded in doc/attempts/code_noise.rst.
      - Rows code_noise_low and code_noise_high of signoff/discrat.toml at tt, slow and fast.
    * - L5
      - Nothing kept metal off the array. A TopMetal2 strap or the kit's filler over the CREF units adds 8 to 9 fF a unit and moves CREF out of its row.
