@@ -15,7 +15,7 @@ foreach leaf {discrat_iref discrat_mirror discrat_switch discrat_detector discra
 set via23 [device via metalbot metal2 metaltop metal3]
 set via34 [device via metalbot metal3 metaltop metal4]
 set via13 [device via metalbot metal1 metaltop metal3]
-set decap [device sg13_lv_pmos w 5 l 2 topc 1 botc 0]
+set decap [device sg13_lv_pmos w 5 l 2 topc 0 botc 1]
 
 begin_cell discrat_core
 
@@ -60,8 +60,8 @@ set switch_w  27.0
 set switch_x  [expr {$array_x - 2.0 - $switch_w}]
 set switch_y  7.35
 
-set detector_w 34.4
-set detector_h 15.1
+set detector_w 78.0
+set detector_h 25.0
 set detector_x [expr {$switch_x - 3.5 - $detector_w}]
 set detector_y $switch_y
 
@@ -118,7 +118,7 @@ wire metal2 [expr {$switch_x + 14.27}] [expr {$switch_y + 26.4}] [expr {$switch_
 tag SENSE metal3 40.0 [expr {$sense_y - 0.2}] 41.0 [expr {$sense_y + 0.2}]
 
 set riser_x [expr {$switch_x - 3.0}]
-set input_x [expr {$detector_x + 32.4}]
+set input_x [expr {$detector_x + 76.0}]
 wire metal2 $input_x 5.3 $input_x [expr {$detector_y + 0.5}] 0.5
 wire metal2 [expr {$input_x - 0.25}] 5.5 [expr {$riser_x + 0.25}] 5.5 0.4
 land $via23 metal2 metal3 $riser_x 5.5
@@ -144,8 +144,8 @@ set vbp_row [expr {$detector_top + 0.8}]
 set vbn_row [expr {$detector_top + 1.8}]
 
 foreach {net gap channel cross leave pin row drop} [list \
-        VBP $vbp_x $vbp_channel $vbp_cross [expr {$iref_y + 80.25}] [expr {$mirror_y + 32.1}] $vbp_row 17.9 \
-        VBN $vbn_x $vbn_channel $vbn_cross [expr {$iref_y + 60.85}] [expr {$mirror_y + 40.5}] $vbn_row 19.4] {
+        VBP $vbp_x $vbp_channel $vbp_cross [expr {$iref_y + 80.25}] [expr {$mirror_y + 32.1}] $vbp_row 58.71 \
+        VBN $vbn_x $vbn_channel $vbn_cross [expr {$iref_y + 60.85}] [expr {$mirror_y + 40.5}] $vbn_row 63.0] {
     rect metal2 [expr {$column_x + 105.0}] [expr {$leave - 0.25}] [expr {$channel + 0.25}] [expr {$leave + 0.25}]
     land $via23 metal2 metal3 $channel $leave
     wire metal3 $channel [expr {$cross - 0.15}] $channel $leave 0.3
@@ -181,39 +181,39 @@ foreach {name index offset} {DISCH 3 0.8 MODE 4 3.8 TEST 5 12.6} {
 
 # DISCH to the detector under the row. It crosses CX once, on Metal2
 # under Metal3, and is static through both ramps.
-set disch_x [expr {$detector_x + 7.8}]
+set disch_x [expr {$detector_x + 51.4}]
 wire metal2 $disch_x 3.8 $disch_x [expr {$detector_y + 0.5}] 0.5
 wire metal2 [expr {$disch_x - 0.25}] 4.0 [expr {$switch_x + 1.05}] 4.0 0.4
 
 # PULSE straight out at the left edge
-set pulse_y [expr {$detector_y + 3.45}]
-wire metal2 0 $pulse_y [expr {$detector_x + 0.5}] $pulse_y 0.5
-pin PULSE 7 metal2 0 [expr {$pulse_y - 0.25}] 0.5 [expr {$pulse_y + 0.25}]
+set pulse_y [expr {$detector_y + 0.6}]
+wire metal2 0 $pulse_y [expr {$detector_x + 0.5}] $pulse_y 0.4
+pin PULSE 7 metal2 0 [expr {$pulse_y - 0.2}] 0.5 [expr {$pulse_y + 0.2}]
 
 # ------------------------------------------------------------------
 # VDDA decoupling
 # ------------------------------------------------------------------
-# A PMOS with its gate on VSS in the free end of the bottom row. Besides
-# decoupling VDDA it gives the VSS net gate area: the switch's clamp
-# gates on VSS alone are 0.23 um2 against the array's grounded cover,
-# which breaks the kit's antenna ratio Ant.e.
+# A PMOS with its gate on VSS between the supply trunks and the
+# detector, its sources up to the VDDA rail and its gate down to the VSS
+# rail. Besides decoupling VDDA it gives the VSS net gate area: the
+# switch's clamp gates on VSS alone are 0.23 um2 against the array's
+# grounded cover, which breaks the kit's antenna ratio Ant.e.
 
-set decap_x 38.0
-set decap_y 19.0
+set decap_x 14.0
+set decap_y 20.0
+set vdda_rail [expr {$detector_y + 24.0}]
 place $decap $decap_x $decap_y
-rect nwell 34.0 [expr {$decap_y - 2.905}] [expr {$decap_x + 1.65}] [expr {$decap_y + 2.715}]
-box values 34.6um [expr {$decap_y - 2.5}]um 35.2um [expr {$decap_y + 2.0}]um
+rect nwell 10.0 [expr {$decap_y - 2.715}] [expr {$decap_x + 1.65}] [expr {$decap_y + 2.905}]
+box values 10.6um [expr {$decap_y - 2.0}]um 11.2um [expr {$decap_y + 2.5}]um
 paint nsubdiffcont
 box grow c 0.07um
 paint nsubdiff
-rect metal1 34.5 15.0 35.3 [expr {$decap_y + 2.1}]
+rect metal1 10.5 [expr {$decap_y - 2.1}] 11.3 [expr {$vdda_rail + 0.5}]
 foreach side {-1 1} {
     set x [expr {$decap_x + $side * 1.19}]
-    rect metal1 [expr {$x - 0.15}] 15.0 [expr {$x + 0.15}] [expr {$decap_y - 2.4}]
+    rect metal1 [expr {$x - 0.15}] [expr {$decap_y + 2.4}] [expr {$x + 0.15}] [expr {$vdda_rail + 0.5}]
 }
-rect metal1 [expr {$decap_x - 0.94}] [expr {$decap_y + 2.52}] [expr {$decap_x + 0.94}] [expr {$decap_y + 3.9}]
-rect metal1 6.6 [expr {$decap_y + 3.5}] [expr {$decap_x + 0.94}] [expr {$decap_y + 3.9}]
-stack 7.0 [expr {$decap_y + 3.7}]
+rect metal1 [expr {$decap_x - 0.94}] [expr {$detector_y + 0.5}] [expr {$decap_x + 0.94}] [expr {$decap_y - 2.52}]
 
 # ------------------------------------------------------------------
 # Supplies
@@ -224,7 +224,7 @@ stack 7.0 [expr {$decap_y + 3.7}]
 
 set top [expr {$iref_y + 91.2}]
 set vdda_rails [list \
-    [expr {$detector_y + 7.0}] $detector_x \
+    [expr {$detector_y + 24.0}] $detector_x \
     [expr {$switch_y + 25.9}] $switch_x \
     [expr {$mirror_y + 44.6}] $column_x \
     [expr {$iref_y + 90.0}] $column_x]
@@ -233,7 +233,7 @@ set vss_rails [list \
     $mirror_y $column_x \
     $iref_y $column_x]
 
-wire metal3 3.0 [expr {$detector_y + 7.0}] 3.0 $top 2.0
+wire metal3 3.0 [expr {$detector_y + 24.0}] 3.0 $top 2.0
 foreach {y x} $vdda_rails {
     rect metal1 2.0 $y [expr {$x + 0.5}] [expr {$y + 1.0}]
     stack 3.0 [expr {$y + 0.5}]

@@ -1,6 +1,6 @@
 # Discrat
 
-Discrat is a ratiometric capacitance-to-time front end on IHP SG13G2 for a harvester-powered pressure node. A constant current of about 100 nA charges a sense node through a 7.82 to 11.79 pF transducer, and a current-starved threshold detector ends the pulse when the node crosses about 0.4 V. The same current and detector then convert an on-chip 9 pF reference. A controller counts both pulses with a 100 MHz clock, and the ratio NX/NREF is the measurement, so the current, the threshold and the constant part of the detector delay cancel. The output current comes from a high-swing cascode PMOS mirror, which keeps the current a function of the sense voltage alone up to 0.16 V below the supply.
+Discrat is a ratiometric capacitance-to-time front end on IHP SG13G2 for a harvester-powered pressure node. A constant current of about 125 nA charges a sense node through a 7.82 to 11.79 pF transducer, and a current-starved threshold detector ends the pulse when the node crosses about 0.55 V, two gate-source voltages of its stacked input pair. The same current and detector then convert an on-chip 9 pF reference. A controller counts both pulses with a 100 MHz clock, and the ratio NX/NREF is the measurement, so the current, the threshold and the constant part of the detector delay cancel. The output current comes from a high-swing cascode PMOS mirror with a degenerated output unit, which keeps the current a function of the sense voltage alone up to about 0.2 V below the supply. The trip voltage and the current both follow the reference's VGS over its resistor, so the span holds over the corners, and the charge of each pulse is large enough that a single conversion carries about one LSB of noise.
 
 ```
 CLK,RST_N,START,TEST --> [discrat_ctrl] --DISCH,MODE,TEST--> [discrat_switch] --CX pin--> transducer
