@@ -185,10 +185,15 @@ set disch_x [expr {$detector_x + 51.4}]
 wire metal2 $disch_x 3.8 $disch_x [expr {$detector_y + 0.5}] 0.5
 wire metal2 [expr {$disch_x - 0.25}] 4.0 [expr {$switch_x + 1.05}] 4.0 0.4
 
-# PULSE straight out at the left edge
-set pulse_y [expr {$detector_y + 0.6}]
-wire metal2 0 $pulse_y [expr {$detector_x + 0.5}] $pulse_y 0.4
-pin PULSE 7 metal2 0 [expr {$pulse_y - 0.2}] 0.5 [expr {$pulse_y + 0.2}]
+# PULSE out at the left edge, lifted off the detector's VSS rail so that
+# it clears the rail's via stack on the VSS trunk
+set pulse_y  [expr {$detector_y + 0.6}]
+set pulse_up 12.0
+set pulse_x  [expr {$detector_x - 1.0}]
+wire metal2 [expr {$pulse_x - 0.2}] $pulse_y [expr {$detector_x + 0.5}] $pulse_y 0.4
+wire metal2 $pulse_x [expr {$pulse_y - 0.2}] $pulse_x [expr {$pulse_up + 0.2}] 0.4
+wire metal2 0 $pulse_up [expr {$pulse_x + 0.2}] $pulse_up 0.4
+pin PULSE 7 metal2 0 [expr {$pulse_up - 0.2}] 0.5 [expr {$pulse_up + 0.2}]
 
 # ------------------------------------------------------------------
 # VDDA decoupling
