@@ -53,7 +53,6 @@ set starve_p [device sg13_lv_pmos w 4 l 4 nf 16 topc 0]
 set segment  [device rppd w 0.5 l 39.84 bar 0 guard 0]
 set input_n  [device sg13_lv_nmos w 2.5 l 10 topc 1 botc 0]
 set diode_n  [device sg13_lv_nmos w 2.5 l 10 topc 0 botc 1]
-set cap_n    [device sg13_lv_nmos w 1 l 0.5 topc 0 botc 1]
 set small_p  [device sg13_lv_pmos w 0.3 l 0.3 topc 0 botc 1 gate_to_polycont 0.31]
 set small_n  [device sg13_lv_nmos w 0.3 l 0.3 topc 1 botc 0 gate_to_polycont 0.31]
 set tail_n   [device sg13_lv_nmos w 0.5 l 5 topc 1 botc 0]
@@ -176,19 +175,17 @@ via via1 33.485 $t2
 via via1 34.15 $t2
 
 # ------------------------------------------------------------------
-# Input pair and starve capacitance above the VDDA rail
+# Input pair above the VDDA rail
 # ------------------------------------------------------------------
 # The pair sits on the substrate side of the rail, the input with its
 # drain over the starve riser and the diode beside it. Both are the
 # same unit in the same orientation, side by side, so that their VGS
-# track. The starve capacitance takes the short slot at the SENSE end.
+# track.
 set band   11.15
 set input  10.4
 set diode  23.3
-set cap    2.6
 put $input_n $input $band top
 put $diode_n $diode $band bottom
-put $cap_n   $cap   $band bottom
 
 area metal1 0 14.1 $block 15.1
 area psd  0.2 14.4 [expr {$block - 0.2}] 14.8
@@ -205,23 +202,17 @@ foreach y {0.5 14.6} {
 }
 vwire metal3 29.9 0.5 14.6
 
-# Diode and capacitance sources to the VSS rail
+# Diode source to the VSS rail
 tie $diode $band 10 1 14.4
-tie $cap   $band 0.5 -1 14.4
-tie $cap   $band 0.5 1 14.4
 
-# Starve from the channel up on Metal3 to the input drain, and on to
-# the capacitance gate
+# Starve from the channel up on Metal3 to the input drain
 landing 5.45 3.9
 area metal2 5.25 3.7 5.89 4.1
 vwire metal3 5.45 3.9 8.5
 landing 5.45 8.5
 vwire metal2 [strip $input 10 -1] 8.5 10.1
-hwire metal2 8.5 $cap 5.45
-landing $cap 8.5
-vwire metal2 $cap 8.5 10.4
 
-# SENSE over the capacitance to the input gate pad on top
+# SENSE to the input gate pad on top
 set pad [expr {$band + 1.47}]
 vwire metal3 2.0 1.0 [expr {$pad + 0.1}]
 hwire metal3 $pad 2.0 7.0

@@ -27,9 +27,9 @@ above 0.4 V at fast, with
 about 280 nA of starve} -40 250 0 0 0.2 0.2 {}
 T {diode, lifts the
 trip by one VGS} -40 450 0 0 0.2 0.2 {}
-T {small gate capacitance on
-starve, as M1 drain adds most;
-more fails the kick at fast} 160 250 0 0 0.2 0.2 {}
+T {no added capacitance on starve: the drawn
+M1 drain bar alone brings the delay bend
+at slow to the row's edge} 160 250 0 0 0.2 0.2 {}
 T {small gate,
 light starve load} 560 50 0 0 0.2 0.2 {}
 T {small gate} 560 250 0 0 0.2 0.2 {}
@@ -94,17 +94,6 @@ C {lab_pin.sym} 20 370 0 1 {name=l91 sig_type=std_logic lab=foot}
 C {lab_pin.sym} -20 400 0 0 {name=l92 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 430 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M24
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 170 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 200 0 0 {name=l96 sig_type=std_logic lab=starve}
-C {lab_pin.sym} 220 230 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4
 l=0.3u
