@@ -19,16 +19,16 @@ xswitch   vdda 0 disch mode test sense cx cref cchk discrat_switch
 xdetector vdda 0 vbp_detector vbn_detector sense disch pulse discrat_detector
 xarray    cref cchk 0                               discrat_caparray
 
-xwsense  sense 0 cparasitic c=1.8f
-xwvbp    vbp   0 cparasitic c=15.2f
-xwvbn    vbn   0 cparasitic c=17.6f
-xwdisch  disch 0 cparasitic c=6.9f
-xwmode   mode  0 cparasitic c=1.4f
-xwtest   test  0 cparasitic c=1.4f
-xwcx     cx    0 cparasitic c=6.6f
-xwpulse  pulse 0 cparasitic c=3.3f
-xwcref   cref  0 cparasitic c=0.9f
-xwcchk   cchk  0 cparasitic c=1.8f
+xwsense  sense 0 cparasitic c=13.3f
+xwvbp    vbp   0 cparasitic c=29.2f
+xwvbn    vbn   0 cparasitic c=28.9f
+xwdisch  disch 0 cparasitic c=3.6f
+xwmode   mode  0 cparasitic c=0.7f
+xwtest   test  0 cparasitic c=0.7f
+xwcx     cx    0 cparasitic c=2.4f
+xwpulse  pulse 0 cparasitic c=2.2f
+xwcref   cref  0 cparasitic c=0.3f
+xwcchk   cchk  0 cparasitic c=0.7f
 
 * ------------------------------------------------------------------
 * Supplies and controls

@@ -16,16 +16,16 @@ xarray    CREF CCHK VSS                            discrat_caparray
 xdecap    VDDA VSS VDDA VDDA sg13_lv_pmos w=5u l=2u ng=1 m=1
 
 * Wire loads between blocks, from the extraction of the drawn core less
-* its leaves' own (make wireloads before commit d92cdbb, C only)
-xwsense  SENSE VSS cparasitic c=1.8f
-xwvbp    VBP   VSS cparasitic c=15.2f
-xwvbn    VBN   VSS cparasitic c=17.6f
-xwdisch  DISCH VSS cparasitic c=6.9f
-xwmode   MODE  VSS cparasitic c=1.4f
-xwtest   TEST  VSS cparasitic c=1.4f
-xwcx     CX    VSS cparasitic c=6.6f
-xwpulse  PULSE VSS cparasitic c=3.3f
-xwcref   CREF  VSS cparasitic c=0.9f
-xwcchk   CCHK  VSS cparasitic c=1.8f
+* its leaves' own (make wireloads on the drawn core after commit fbb9df9, C only)
+xwsense  SENSE VSS cparasitic c=13.3f
+xwvbp    VBP   VSS cparasitic c=29.2f
+xwvbn    VBN   VSS cparasitic c=28.9f
+xwdisch  DISCH VSS cparasitic c=3.6f
+xwmode   MODE  VSS cparasitic c=0.7f
+xwtest   TEST  VSS cparasitic c=0.7f
+xwcx     CX    VSS cparasitic c=2.4f
+xwpulse  PULSE VSS cparasitic c=2.2f
+xwcref   CREF  VSS cparasitic c=0.3f
+xwcchk   CCHK  VSS cparasitic c=0.7f
 
 .ends discrat_core
