@@ -115,25 +115,25 @@ With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE 
 
 ## 2 Layout
 
-The core measures 325.4 by 153.1 um, 49,798 um2 (the sign-off's figure discrat_core.area_um2), against a plan of 60,000 um2. The picture below is made from the GDS by doc/plot_layout.py.
+The core measures 335.6 by 175.7 um, 58,965 um2 (the sign-off's figure discrat_core.area_um2), against a plan of 60,000 um2. The picture below is made from the GDS by doc/plot_layout.py.
 
 ![Discrat core layout](doc/core_layout.png)
 
-The array stands at the right, full height. The switch sits at the height of the array's first CREF and CCHK buses, between the array and the CX pin at the left edge, with DISCH, MODE and TEST leaving at the bottom edge. The mirror and the detector stand over the switch, the mirror's output straight above the switch's SENSE pin and the detector's input device at the SENSE end, and PULSE leaves at the left edge. The reference is at the top left, furthest from the logic pins, and VBP and VBN come down the channel beside the array with VSS lines between them and the array. One control wire crosses a capacitor net: DISCH crosses CX once, on Metal3, to reach the detector, which sits on the SENSE side of the switch. DISCH is static through both ramps.
+The array stands at the right, full height. The other leaves stand in one column between the supply trunks at the left edge and a bias channel beside the array: the reference at the top, furthest from the logic pins, the mirror under it, and the detector and the switch in the bottom row, with the switch against the array so that the CREF strap is straight and the CCHK strap climbs 4.4 um to its pin. VBP and VBN leave the reference at its right edge, cross over the mirror on Metal4 and come down the gap left of the column to the mirror and the detector, with a VSS line between the channel and the array. SENSE runs from the mirror down the same gap and along the top of the bottom row to the switch, and the detector's input rises beside the switch to it. DISCH, MODE, TEST and CX leave at the bottom edge, and PULSE at the left edge. DISCH crosses CX once, on Metal2 under Metal3, and is static through both ramps. A 5/2 um PMOS with its gate on VSS decouples VDDA between the trunks and the detector.
 
-The leaves and their matching are listed below.
+The array carries a grounded TopMetal2 cover in strips over its whole area, so chip straps and the kit's filler over it cannot move CREF or CCHK. An integrator must keep every other metal off the array's area on all layers and leave the kit's fill out of it. The leaves and their matching are listed below.
 
 | Cell | Area (um2) | Layout |
 |---|---|---|
-| discrat_caparray | 32,656 | 7 by 5 units of 25.51 um, the 5 by 3 common-centroid core (R K R K R / D R R R D / R K R K R) in a ring of dummies, one orientation, one TopMetal1 strap of one length per unit, a grounded TopMetal1 grid between the plates |
-| discrat_iref | 9,495 | R1 as 36 straight rppd segments on the VSS rail, MP1 and MP2 side by side in one n-well between dummies, C1 beside M1's drain |
-| discrat_switch | 384 | the three select gates and the three ground switches in one row of equal devices with SENSE on one strap, decode logic below |
-| discrat_detector | 275 | input device at the SENSE end, latch and output buffer at the far end |
-| discrat_mirror | 137 | output device and cascode at the bottom, over the OUT pin |
+| discrat_caparray | 31,507 | 7 by 5 units of 25.40 um, the 5 by 3 common-centroid core (R K R K R / D R R R D / R K R K R) in a ring of dummies, one orientation, equal Metal3 buses a unit for CREF and CCHK, a grounded TopMetal1 grid between the plates and a grounded TopMetal2 cover |
+| discrat_iref | 9,622 | R1 as 36 straight rppd segments on the VSS rail, MP1 and MP2 side by side in one n-well, C1 beside M1's drain |
+| discrat_mirror | 4,832 | the degeneration string RS as 18 straight rppd segments on the VSS rail, the 16-finger output unit over it, the cascode bias row under VDDA |
+| discrat_detector | 1,950 | the 16-finger starving PMOS under VDDA, RS as 15 rppd segments beside the logic, the stacked input pair side by side at the SENSE end |
+| discrat_switch | 726 | the select and ground switches in guard rings, the CX entry resistor and the clamps on CX, CREF and CCHK alike, decode below |
 
-signoff/discrat_core.toml finds zero DRC errors in the kit's deck and an LVS match for the whole core. The project's own measurement of LU.b and the wide-metal spacing rules (`make rules`, layout/rules.py) finds no violation on the core's GDS. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
+signoff/discrat_core.toml runs the kit's main and maximal DRC decks on the core's GDS and finds zero errors, and an LVS match for the whole core. It runs neither the kit's antenna deck nor its density rules. `make rules` runs the antenna deck on the core's GDS on one thread and fails on any violation, and measures LU.b and the wide-metal spacing rules (layout/rules.py); it finds no violation. Density is left to the chip's fill and was not checked on this core. Note that the array's TopMetal2 cover alone is at about 84% over the array, which the chip's density windows must average. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
 
-The wire loads in spice/discrat_core.spice were typed from `make wireloads`, run in the working tree before commit d92cdbb: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. In the CI run on d402f01 every typed load matched the new extraction to 0.1 fF (SENSE 1.8, VBP 15.2, VBN 17.6, DISCH 6.9, CX 6.6 and PULSE 3.3 fF).
+The wire loads in spice/discrat_core.spice and benches/noise.sp were typed from `make wireloads`, run in the working tree on the redrawn core after commit fbb9df9: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. The typed loads are SENSE 13.3, VBP 29.2, VBN 28.9, DISCH 3.6, CX 2.4 and PULSE 2.2 fF.
 
 Four planted faults are entered in the configurations, and the faults group of each sign-off run catches every one:
 
