@@ -131,7 +131,7 @@ The array carries a grounded TopMetal2 cover in strips over its whole area, so c
 | discrat_detector | 1,950 | the 16-finger starving PMOS under VDDA, RS as 15 rppd segments beside the logic, the stacked input pair side by side at the SENSE end |
 | discrat_switch | 726 | the select and ground switches in guard rings, the CX entry resistor and the clamps on CX, CREF and CCHK alike, decode below |
 
-signoff/discrat_core.toml runs the kit's main and maximal DRC decks on the core's GDS and finds zero errors, and an LVS match for the whole core. It runs neither the kit's antenna deck nor its density rules. `make rules` runs the antenna deck on the core's GDS on one thread and fails on any violation, and measures LU.b and the wide-metal spacing rules (layout/rules.py); it finds no violation. Density is left to the chip's fill and was not checked on this core. Over the array's own outline the GDS holds 84.0% TopMetal2, 77.8% TopMetal1 and 89.4% Metal5, above the kit's 70% maximum for a window, so the chip's fill must keep its density windows in bounds around the array. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
+signoff/discrat_core.toml runs the kit's main and maximal DRC decks on the core's GDS and finds zero errors, and an LVS match for the whole core. It runs neither the kit's antenna deck nor its density rules. `make rules` runs the antenna deck on the core's GDS on one thread and fails on any violation, and measures LU.b and the wide-metal spacing rules (layout/rules.py); it finds no violation. Density is left to the chip's fill and was not checked on this core. Over the array's own outline the GDS holds 84.0% TopMetal2, 77.8% TopMetal1 and 89.4% Metal5,, and the chip's density check must include the array with its surroundings. In the run's decks of signoff/discrat_core.toml (for example build/signoff/discrat_core/spec/linearity/tt/run.sp) the bench's `.include` of spice/discrat_core.spice is dropped, and the discrat_core that is simulated is the one in cells.spice marked "extracted by Magic".
 
 The wire loads in spice/discrat_core.spice and benches/noise.sp were typed from `make wireloads`, run in the working tree on the redrawn core after commit fbb9df9: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. The typed loads are SENSE 13.3, VBP 29.2, VBN 28.9, DISCH 3.6, CX 2.4 and PULSE 2.2 fF.
 
