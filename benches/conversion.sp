@@ -33,10 +33,10 @@ aclock  clk_control dclk clock
 vrst   rst_in   0 pwl(0 0 10u 0 10.001u {vddd})
 rrst   rst_in   rst_n 1k
 * The first conversion follows the lock-out; the second finds the bias
-* settled. It starts once the first has had its whole 200 us, because a
-* START while the controller is busy is ignored.
+* settled. It starts after the slowest corner's first DONE (about 177 us
+* at slow), because a START while the controller is busy is ignored.
 vstart start_in 0 pwl(0 0 31u 0 31.001u {vddd} 31.101u {vddd} 31.102u 0
-+ 232u 0 232.001u {vddd} 232.101u {vddd} 232.102u 0)
++ 184u 0 184.001u {vddd} 184.101u {vddd} 184.102u 0)
 rstart start_in start 1k
 vtest  test_in  0 {testpin*vddd}
 rtest  test_in  test 1k
@@ -88,7 +88,7 @@ rtovss cx 0    {short == 2 ? 1 : 1e15}
 
 .control
 * Long enough for the second DONE at every corner (about 255 us at fast)
-tran 2n 440u
+tran 2n 340u
 let threshold = v(half)[0]
 
 * Counts and flags of each conversion are printed by the controller at DONE
