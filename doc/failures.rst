@@ -158,6 +158,21 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 7.7 Antenna ratio on VSS
    The kit's antenna deck found Ant.e on Metal5, TopMetal1 and TopMetal2 at the clamps of the switch. Their grounded gates (0.23 um2 in all) are the only gates on VSS, and the array's grounded cover puts about 72,000 um2 of metal on that net. A 5/2 um PMOS with its gate on VSS now decouples VDDA in the core and gives the net 10 um2 of gate area.
 
+7.8 Reference headroom at cold ss crossings
+   With the 4/4 um unit the reference met reference_headroom at slow but not at ss, -20 C with bcs or typical passives, where its current is highest (26.0 and 48.8 mV against 50 mV). It stays open in signoff/pending, because a wider unit would change every copy of it (doc/crossings.rst section 3).
+
+7.9 Second conversion ignored at slow
+   With the raised trip the first conversion at slow ends about 146 us after START, after the bench's second START at 150 us, which the busy controller ignored, so the second conversion's measures failed. The second START now comes at 184 us and the run lasts 340 us.
+
+7.10 Model tables too short
+   The model bench's current sweep now runs to 0.2 V under the supply, up to 112 points, and the model's 64-entry tables stopped the Icarus run with an unreadable parameter line. The tables hold 160 entries.
+
+7.11 PULSE on the VSS via stack
+   In the first core with the new detector, PULSE left the detector's left edge on Metal2 over its VSS rail and crossed the rail's via stack on the VSS trunk, so LVS found PULSE shorted to VSS. PULSE now rises beside the detector before it runs to the edge.
+
+7.12 Added starve capacitance after layout
+   The drawn detector with a 1/0.5 um gate on the starved node reached a delay bend of 0.0316% at slow, over the 0.03% row, because the 64 um starving PMOS's drain bar adds its own capacitance. The added gate was removed, and the bend at slow is 0.0288%.
+
 8 Array and switch repairs
 ==========================
 
