@@ -29,3 +29,8 @@ Each attempt is summarised in the table below with the figures at 11.79 pF.
    * - 3
      - Starving PMOS 64/4 um over 0.3 MOhm, input pair 2.5/10 um to hold the trip, and no added capacitance on the starved node once drawn, because the drain bar alone brought the delay bend at slow to 0.029%.
      - Schematic, before the layout: 0.995, 0.736 and 1.502 LSB at tt, slow and fast, the detector's part 0.688, 0.446 and 1.124. With the reference's noise and RS silenced one at a time at fast, the input pair alone left 0.53 to 0.55 LSB of detector noise, above its 0.45 LSB budget whatever the starving current does.
+
+2 Outcome
+=========
+
+The rows code_noise_low and code_noise_high stay in signoff/pending, because the estimate misses 1 LSB at fast after three attempts. The cause is the detector's own input pair: at fast its noise alone is above the 0.45 LSB share that the budget leaves it, and the lower trip at fast (about 0.44 V against 0.55 V at tt) raises both the floor and the detector's part. A higher trip at fast, or an input pair with less noise at the same trip, is needed; neither fits the sizing of the present detector without breaking the delay bend or the span. The figures of each corner on the drawn leaves are printed by the noise bench of every sign-off run.
