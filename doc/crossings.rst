@@ -67,10 +67,12 @@ The worst figure of each bench over the five crossings is listed below with the 
      - ff_hot_low_supply
    * - startup.settle_us
      - at most 30 us
-     - @STARTUP_SETTLE@
+     - 20.13 us (three crossings)
+     - ss_cold_typical_passives
    * - startup.held_settle_us
      - at most 30 us
-     - @STARTUP_HELD@
+     - 9.25 us (three crossings)
+     - ff_hot_low_supply
    * - refloop.phase_margin_deg
      - at least 45 deg
      - 74.4 deg
@@ -116,7 +118,7 @@ The worst figure of each bench over the five crossings is listed below with the 
      - 0.0014 %
      - ff_cold_bcs
 
-The shortest span is at ff, 85 C and 1.08 V with bcs passives, 12% over the limit. The trip voltage spreads from 0.400 to 0.682 V and the reference current from 164 to 301 nA over the crossings, and the span stays between 11.5 and 22.4 us because the two track each other. The mirror stays saturated at least 0.23 V above the trip at every crossing. The latch held PULSE low after a forced second crossing at every crossing.
+The start-up bench had finished at three crossings (ss_cold_typical_passives, ff_hot_low_supply, ff_cold_bcs) when this was written, and its runs at ss_bcs and ff_wcs are not reported. The shortest span is at ff, 85 C and 1.08 V with bcs passives, 12% over the limit. The trip voltage spreads from 0.400 to 0.682 V and the reference current from 164 to 301 nA over the crossings, and the span stays between 11.5 and 22.4 us because the two track each other. The mirror stays saturated at least 0.23 V above the trip at every crossing. The latch held PULSE low after a forced second crossing at every crossing.
 
 3 Reference headroom at cold ss
 ===============================

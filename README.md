@@ -14,11 +14,10 @@ The analog core is drawn in Magic, one script per leaf cell and one for the core
 
 ## 1 Results
 
-The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit db08ac6 (section 1.5). Three netlists are named in the tables.
+The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit 2be99cd (section 1.6). Two netlists are named in the tables. Figures on the schematic were not rerun for this circuit.
 
 | Netlist | Configuration | Contents |
 |---|---|---|
-| schematic | signoff/discrat.toml with `--schematic` | leaf netlists from xschem, kit devices with junction areas, joined by spice/discrat_core.spice with its wire loads |
 | leaves extracted | signoff/discrat.toml | the five drawn leaves extracted by Magic (capacitance only), joined by spice/discrat_core.spice with wire loads typed from the core's extraction |
 | core extracted | signoff/discrat_core.toml | the whole drawn core extracted flat by Magic (capacitance only) |
 
@@ -26,24 +25,20 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fas
 
 ### 1.1 Rows 1 to 4 of the specification
 
-The rows that the specification requires on the extracted layout are listed below on each netlist. The schematic figures come from `signoff sim signoff/discrat.toml linearity supply conversion --corner tt,slow,fast --schematic`, run outside CI in the working tree, with the same sources for those benches as commit d402f01. The extracted figures of the run on db08ac6 equal those of the earlier run on d402f01.
+The rows that the specification requires on the extracted layout are listed below on each netlist.
 
 | Row | Limit | Netlist | tt | slow | fast |
 |---|---|---|---|---|---|
-| Ratio nonlinearity, 7.82 to 11.79 pF, of span | at most 0.1 % | schematic | 0.0096 | 0.0064 | 0.0084 |
-| | | leaves extracted | 0.0116 | 0.0090 | 0.0111 |
-| | | core extracted | 0.0116 | 0.0093 | 0.0117 |
-| Transducer pulse span | at least 10.24 us | schematic | 15.03 | 15.57 | 17.96 |
-| | | leaves extracted | 15.04 | 15.58 | 17.98 |
-| | | core extracted | 15.04 | 15.57 | 17.98 |
-| Ratio drift at 10 pF, 1.08 to 1.32 V | at most 0.2 % | schematic | 0.0074 | 0.0033 | 0.0129 |
-| | | leaves extracted | 0.0069 | 0.0024 | 0.0128 |
-| | | core extracted | 0.0062 | 0.0019 | 0.0121 |
-| Two-pulse conversion, START to DONE | at most 200 us | schematic | 88.7 | 94.9 | 100.5 |
-| | | leaves extracted | 89.6 | 95.8 | 101.6 |
-| | | core extracted | 89.6 | 95.8 | 101.6 |
-| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | leaves extracted | 0.0019 | 0.0101 | 0.0033 |
-| | | core extracted | 0.0023 | 0.0153 | 0.0074 |
+| Ratio nonlinearity, 7.82 to 11.79 pF, of span | at most 0.1 % | leaves extracted | 0.0218 | 0.0188 | 0.0207 |
+|  |  | core extracted | 0.0218 | 0.0188 | 0.0216 |
+| Transducer pulse span | at least 10.24 us | leaves extracted | 17.20 | 24.69 | 11.33 |
+|  |  | core extracted | 17.20 | 24.69 | 11.33 |
+| Ratio drift at 10 pF, 1.08 to 1.32 V | at most 0.2 % | leaves extracted | 0.0034 | 0.0025 | 0.0119 |
+|  |  | core extracted | 0.0025 | 0.0011 | 0.0107 |
+| Two-pulse conversion, START to DONE | at most 200 us | leaves extracted |  |  |  |
+|  |  | core extracted |  |  |  |
+| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | leaves extracted |  |  |  |
+|  |  | core extracted |  |  |  |
 
 ### 1.2 Other rows of the specification
 
@@ -51,20 +46,18 @@ The remaining rows with a bench are listed below from signoff/discrat.toml (leav
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean analog current during conversion | at most 3 uA | 0.61 | | |
-| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % | 0.071 (worst) | | |
-| Reference settled after a 10 us ramp | at most 30 us | 10.4 | 13.1 | 11.9 |
-| Phase margin of the reference loop | at least 45 deg | 83.0 | 77.5 | 87.8 |
-| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.20 | | |
-| Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.055 | 0.044 | 0.049 |
-| Code nonlinearity, 64 points, model | at most 1 LSB | 0.361 | 0.325 | 0.343 |
-| Model ratio at 11.79 pF against the transistors | at most 0.1 % | 0.0009 | 0.0015 | 0.0041 |
-
-The code nonlinearity row holds at slow and fast, and the tt figure is printed by the same bench. `make sweep` converts every code of the span on the model with the parameters of the same run, 4,097 steps a corner: code nonlinearity 0.423, 0.387 and 0.350 LSB at tt, slow and fast, and no missing code (doc/sweep.rst).
+| Mean analog current during conversion | at most 3 uA |  |  |  |
+| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % |  | | |
+| Reference settled after a 10 us ramp | at most 30 us | 19.6 | 21.0 |  |
+| Phase margin of the reference loop | at least 45 deg | 81.8 | 75.9 | 88.3 |
+| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % |  |  |  |
+| Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.116 | 0.070 | 0.183 |
+| Code nonlinearity, 64 points, model | at most 1 LSB |  |  |  |
+| Model ratio at 11.79 pF against the transistors | at most 0.1 % |  |  |  |
 
 ### 1.3 Controller and flow
 
-The controller's rows are listed below. They hold at one corner, because the testbench is a logic simulation and the flow times the routed controller at the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each with a 5% derate.
+The controller's rows are listed below from the earlier CI run on 23712d5; the controller and its flow are unchanged by this work, and the run on 2be99cd had not reached them when this was written. They hold at one corner, because the testbench is a logic simulation and the flow times the routed controller at the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each with a 5% derate.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -82,36 +75,53 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Reference settled from zero current, steady supply | at most 30 us | 4.1 | 4.7 | 4.7 |
-| Reference settled after a 10 ms ramp | at most 30 us | 0 | 0 | 0 |
-| Smallest saturation margin in the reference | at least 50 mV | 272 | 146 | 94 |
-| Output mirror resistance | at least 1 GOhm | 39.0 | 16.8 | 61.0 |
-| Output mirror headroom below VDDA | at most 0.3 V | 0.164 | 0.152 | 0.172 |
-| Detector trip voltage | 0.3 to 0.5 V | 0.410 | 0.482 | 0.315 |
-| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0086 | 0.0106 | 0.0125 |
-| CREF, extracted array | 8.973 to 9.027 pF | 8.989 | | |
-| CCHK, extracted array | 3.988 to 4.012 pF | 4.001 | | |
-| V(CX) at the reference release | at most 1 mV | 0.0025 | 0.0053 | 0.0082 |
-| V(CCHK) at the reference release | at most 1 mV | 0.0017 | 0.0011 | 0.0016 |
-| Capacitance common to both pulses | at most 0.3 pF | 0.069 | | |
-| SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.27 | 0.28 | 0.29 |
-| Discharge path resistance | at most 10 kOhm | 1.13 | 1.15 | 1.28 |
-| First conversion after power-up against a settled one | at most 0.1 % | 0 | 0 | 0.0002 |
-| rppd noise in .noise against an ideal resistor (run on 23712d5) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-
-The conversion bench also prints the largest swing of VBP between the release and the crossing of any of its four pulses (vbp_change_mv): 1.37 to 1.53 mV on the extracted core. The swing includes the kick at the release, and the nonlinearity it could cause stays below 0.012% at every corner.
+| Reference settled from zero current, steady supply | at most 30 us | 9.0 | 8.0 |  |
+| Reference settled after a 10 ms ramp | at most 30 us | 0.0 | 0.0 |  |
+| Smallest saturation margin in the reference | at least 50 mV | 263 | 68 | 157 |
+| Output mirror resistance | at least 1 GOhm | 126.1 | 161.9 | 46.9 |
+| Output mirror headroom below VDDA | at most 0.3 V | 0.199 | 0.173 | 0.232 |
+| Output mirror saturated above the trip voltage | at least 0.1 V | 0.461 | 0.261 | 0.663 |
+| Detector trip voltage (printed) |  | 0.552 | 0.655 | 0.439 |
+| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0273 | 0.0288 | 0.0143 |
+| CREF, extracted array | 8.973 to 9.027 pF | 9.001 |  |  |
+| CCHK, extracted array | 3.988 to 4.012 pF | 4.001 |  |  |
+| Test-mode offset of the extracted array, CCHK/CREF against 4/9 (printed) |  | 0.0013 |  |  |
+| V(CX) at the reference release | at most 1 mV |  |  |  |
+| V(CCHK) at the reference release | at most 1 mV |  |  |  |
+| Capacitance common to both pulses | at most 0.3 pF |  |  |  |
+| SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.75 | 0.94 | 0.75 |
+| Discharge path resistance | at most 10 kOhm | 3.72 | 4.75 | 3.68 |
+| Switch leakage on SENSE (printed) |  | 0.073 | 0.001 | 4.586 |
+| First conversion after power-up against a settled one | at most 0.1 % |  |  |  |
+| rppd noise in .noise against an ideal resistor | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| Code noise of one conversion, 7.82 pF, estimate | at most 1 LSB | 0.72 | 0.52 | 1.06 |
+| Code noise of one conversion, 11.79 pF, estimate | at most 1 LSB | 0.98 | 0.71 | 1.47 |
 
 ### 1.5 Noise estimate
 
-The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code. Its figures are estimates, because ngspice has no periodic noise analysis. A single conversion carries 2.5 and 3.7 LSB rms of code noise at 7.82 and 11.79 pF at tt, 2.1 and 3.0 at slow and 3.8 and 5.5 at fast (noise bench in the CI run on 23712d5, leaves extracted). The specification sets no noise limit, and the datasheet gives the averaging that a 10-bit reading needs (doc/failures.rst 6.5).
+The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code, with the counter's quantisation and the kT/C of each release added. Its figures are estimates, because ngspice has no periodic noise analysis. The figures of the redrawn core from the run on 2be99cd (leaves extracted) are listed below, where they were printed before this was written; a blank cell was not measured. ER is 10 - log2 of the code noise, and the figure of merit divides the energy of one conversion (mean VDDA current, times VDDA, times START to DONE) by 2^ER.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Code noise, 7.82 pF (LSB rms) | 0.72 | 0.52 | 1.06 |
+| Code noise, 11.79 pF (LSB rms) | 0.98 | 0.71 | 1.47 |
+| Charging current part, 11.79 pF (LSB rms) | 0.63 | 0.54 | 0.84 |
+| Detector part, 11.79 pF (LSB rms) | 0.68 | 0.41 | 1.08 |
+| Quantisation, 11.79 pF (LSB rms) | 0.29 | 0.19 | 0.47 |
+| kT/C at the releases, 11.79 pF (LSB rms) | 0.17 | 0.12 | 0.24 |
+| Shot-noise floor, F = 1, 11.79 pF (LSB rms) | 0.76 | 0.68 | 0.88 |
+| Noise factor F of the charging current, 11.79 pF | 0.69 | 0.62 | 0.90 |
+| ER = 10 - log2(code noise), 7.82 pF (bit) | 10.48 | 10.94 | 9.92 |
+| ER, 11.79 pF (bit) | 10.02 | 10.49 | 9.45 |
+| Energy of one conversion, 11.79 pF (pJ) |  |  |  |
+| E / 2^ER at 11.79 pF (fJ per conversion step) |  |  |  |
+
+
+Before this work a single conversion carried 2.6 and 3.7 LSB at tt and 3.8 and 5.5 LSB at fast. The project's variant runs on the earlier circuits showed that a noiseless VBP and VBN at the detector lowered the code noise at 11.79 pF only from 3.72 to 3.31 LSB, and a noiseless reference to 2.63 LSB (doc/failures.rst 6.5), so the work raised the trip and degenerated the mirror's output unit and the detector's starving PMOS. At fast one conversion still carries more than 1 LSB, and the two code-noise rows stay in signoff/pending with three attempts recorded in doc/attempts/code_noise.rst.
 
 ### 1.6 The run
 
-The whole of .ci/run on a fresh clone of commit 23712d5, with an empty HOME and CI=true, took 13 minutes 36 seconds on 8 cores, the two configurations running side by side. Its last lines read SIGNOFF PASS for signoff/discrat.toml and for signoff/discrat_core.toml, with every planted fault caught. The run on a fresh clone of db08ac6, the same sources without the datasheet, the sweep record and the resistor_noise row, took 13 minutes 29 seconds and gave every other figure identical. The run on a fresh clone of 4e989b0, where the bench scripts share one file reader, took 12 minutes 59 seconds, ended SIGNOFF PASS for both configurations and gave every figure identical to the run on 23712d5. The slowest benches are the whole-circuit conversions, about 4 to 5 minutes a corner on one thread, and the model bench, about 2.5 minutes a corner.
-
-`signoff run --release` was then run on each configuration in the same clone of 23712d5. Both last lines read SIGNOFF PASS. signoff/pending still lists two items that no row gates, and they stay open: the conversion bench's event-domain clock, which three recorded attempts show out of reach in CI time, and the detector's trip voltage at two corner crossings (doc/crossings.rst).
-
-With the transducer pin tied to VDDA or to VSS, every conversion ends with DONE and ERROR (`make shorts`, tt, leaves extracted, run in the working tree after d402f01). The corner crossings are in doc/crossings.rst.
+.ci/run was started on a fresh clone of commit 2be99cd with an empty HOME and CI=true. Its builds, the tcltest cases, the controller test, the wire loads and the layout rules (with the kit's antenna deck) passed. The whole-circuit conversion bench of both configurations takes about five times longer on the redrawn leaves than before and runs into its 30-minute time-out, so the rows that it measures have no figure on the extracted netlists and the run does not end in SIGNOFF PASS or OPEN. signoff/pending lists this (conversion_run_time) with the schematic figures. The crossings were rerun on the drawn leaves (doc/crossings.rst): the reference's headroom misses 50 mV at two cold ss crossings, which is listed in signoff/pending.
 
 ## 2 Layout
 
@@ -135,13 +145,13 @@ signoff/discrat_core.toml runs the kit's main and maximal DRC decks on the core'
 
 The wire loads in spice/discrat_core.spice and benches/noise.sp were typed from `make wireloads`, run in the working tree on the redrawn core after commit fbb9df9: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. The typed loads are SENSE 13.3, VBP 29.2, VBN 28.9, DISCH 3.6, CX 2.4 and PULSE 2.2 fF.
 
-Four planted faults are entered in the configurations, and the faults group of each sign-off run catches every one:
+Four planted faults are entered in the configurations. The start-up and detector faults were rewritten for the redrawn leaves and tried on patched copies in the working tree, and the array fault's patch was moved to the new script, where the leaf's LVS fails on a patched copy; the faults group of the run on 2be99cd had not reported when this was written.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/iref_startup.patch | the start-up's sense pull-down wired to VBP, schematic and layout script alike | row startup_held at slow: 276.6 us, the reference starting from leakage alone |
+| tests/faults/iref_startup.patch | the start-up's sense pull-down wired to VBP, schematic and layout script alike, rewritten for the redrawn reference | row startup_held at slow: 115.8 us on a patched copy (leaves extracted), the reference starting from leakage alone |
 | tests/faults/array_dummy_unit.patch | one CREF unit entered as a dummy in the array's plan | LVS of the core |
-| tests/faults/detector_restore_long.patch | the detector's restoring inverter drawn as 2 by 30 um devices, schematic and layout script alike | row code_inl: 1.34 LSB at fast, 1.23 LSB at slow, from the model's slope-dependent delay |
+| tests/faults/detector_diode_shorted.patch | the detector's input device drawn with its source on VSS, the diode under it shorted, schematic and layout script alike | row span: 7.88 us at tt on a patched copy (`signoff sim ... linearity`, leaves extracted), the trip falling to one gate-source voltage |
 | tests/faults/ctrl_raw_pulse.patch | the count ended on the raw PULSE in place of the synchronised one | row logic_bench: 24 failures |
 
 ## 3 Tools
