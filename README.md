@@ -14,7 +14,7 @@ The analog core is drawn in Magic, one script per leaf cell and one for the core
 
 ## 1 Results
 
-The figures below come from the whole sign-off runs of both configurations that .ci/run made on a fresh clone of commit 2be99cd (section 1.6). Two netlists are named in the tables. Figures on the schematic were not rerun for this circuit.
+The figures below come from the sign-off runs of both configurations that .ci/run started on a fresh clone of commit 2be99cd, as far as they had printed when this was written (section 1.6); a blank cell was not yet measured. Two netlists are named in the tables. Figures on the schematic were not rerun for this circuit.
 
 | Netlist | Configuration | Contents |
 |---|---|---|
