@@ -47,8 +47,8 @@ The remaining rows with a bench are listed below from signoff/discrat.toml (leav
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Mean analog current during conversion | at most 3 uA |  |  |  |
-| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % |  | | |
-| Reference settled after a 10 us ramp | at most 30 us | 19.6 | 21.0 |  |
+| Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % | 0.045 (worst) | | |
+| Reference settled after a 10 us ramp | at most 30 us | 19.6 | 21.0 | 15.0 |
 | Phase margin of the reference loop | at least 45 deg | 81.8 | 75.9 | 88.3 |
 | Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % |  |  |  |
 | Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.116 | 0.070 | 0.183 |
@@ -75,8 +75,8 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Reference settled from zero current, steady supply | at most 30 us | 9.0 | 8.0 |  |
-| Reference settled after a 10 ms ramp | at most 30 us | 0.0 | 0.0 |  |
+| Reference settled from zero current, steady supply | at most 30 us | 9.0 | 8.0 | 8.6 |
+| Reference settled after a 10 ms ramp | at most 30 us | 0.0 | 0.0 | 0.0 |
 | Smallest saturation margin in the reference | at least 50 mV | 263 | 68 | 157 |
 | Output mirror resistance | at least 1 GOhm | 126.1 | 161.9 | 46.9 |
 | Output mirror headroom below VDDA | at most 0.3 V | 0.199 | 0.173 | 0.232 |
