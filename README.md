@@ -121,7 +121,7 @@ Before this work a single conversion carried 2.6 and 3.7 LSB at tt and 3.8 and 5
 
 ### 1.6 The run
 
-.ci/run was started on a fresh clone of commit 2be99cd with an empty HOME and CI=true. Its builds, the tcltest cases, the controller test, the wire loads and the layout rules (with the kit's antenna deck) passed. The whole-circuit conversion bench of both configurations takes about five times longer on the redrawn leaves than before and runs into its 30-minute time-out, so the rows that it measures have no figure on the extracted netlists and the run does not end in SIGNOFF PASS or OPEN. signoff/discrat_core.toml ended in SIGNOFF FAIL after 33 minutes: DRC, LVS and extraction passed, linearity and supply held at every corner, the three conversions ran into the 30-minute time-out, and the faults group caught the array fault by LVS. signoff/discrat.toml was still running when this was written. signoff/pending lists this (conversion_run_time) with the schematic figures. The crossings were rerun on the drawn leaves (doc/crossings.rst): the reference's headroom misses 50 mV at two cold ss crossings, which is listed in signoff/pending.
+.ci/run was started on a fresh clone of commit 2be99cd with an empty HOME and CI=true. Its builds, the tcltest cases, the controller test, the wire loads and the layout rules (with the kit's antenna deck) passed. The whole-circuit conversion bench of both configurations takes several times longer on the redrawn circuit than before (the schematic leaves are slow as well, so extraction is not the main cause) and runs into its 30-minute time-out, so the rows that it measures have no figure on the extracted netlists and the run does not end in SIGNOFF PASS or OPEN. signoff/discrat_core.toml ended in SIGNOFF FAIL after 33 minutes: DRC, LVS and extraction passed, linearity and supply held at every corner, the three conversions ran into the 30-minute time-out, and the faults group caught the array fault by LVS. signoff/discrat.toml was still running when this was written. signoff/pending lists this (conversion_run_time) with the schematic figures. The crossings were rerun on the drawn leaves (doc/crossings.rst): the reference's headroom misses 50 mV at two cold ss crossings, which is listed in signoff/pending.
 
 ## 2 Layout
 
