@@ -87,7 +87,7 @@ rtovss cx 0    {short == 2 ? 1 : 1e15}
 + v(cx) v(xcore.cchk) v(xcore.sense) v(xcore.vbp) v(cxval) i(vdda)
 
 .control
-* Long enough for the second DONE at every corner (about 255 us at fast)
+* Long enough for the second DONE at every corner (about 330 us at slow)
 tran 2n 340u
 let threshold = v(half)[0]
 
