@@ -50,8 +50,12 @@ ctest  test  0 2f
 aadc [rst_n start test pulse_d] [drst dstart dtest dpulse] tologic
 .model tologic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
+* The outputs leave 10 ns after the clock edge that sets them, one step
+* of the run at most. With d_cosim's 1 ns an output cut back a step that
+* SPICE had already taken past it, and the retried step landed behind
+* Icarus ("time reversal"), which voids the run.
 actrl [dclk drst dstart dtest dpulse] [ddisch dmode dtestsel ddone] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/discrat_ctrl_cosim.vvp"]
+.model controller d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/rtl/discrat_ctrl_cosim.vvp"]
 
 adrive [ddisch dmode dtestsel] [disch_l mode_l testsel_l] todrive
 .model todrive dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
@@ -87,8 +91,11 @@ rtovss cx 0    {short == 2 ? 1 : 1e15}
 + v(cx) v(xcore.cchk) v(xcore.sense) v(xcore.vbp) v(cxval) i(vdda)
 
 .control
-* Long enough for the second DONE at every corner (about 330 us at slow)
-tran 2n 340u
+* Long enough for the second DONE at every corner (about 330 us at slow).
+* The step is held to one clock period, the counter's own resolution:
+* the pulse edges between points are interpolated, and a 2 ns step
+* moved the widths by 1 ns and no count.
+tran 10n 340u
 let threshold = v(half)[0]
 
 * Counts and flags of each conversion are printed by the controller at DONE

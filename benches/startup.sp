@@ -78,7 +78,10 @@ xclamp3   xheld.sense    clampgate 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 
 .control
 set num_threads=1
-tran 0.1u 10.06m uic
+* Steps of at most 1 us; the step control takes finer ones wherever
+* the loop moves. 0.1 us moved the settling figures by 0.3% at ten
+* times the run time.
+tran 0.1u 10.06m 0 1u uic
 
 * Settling is the last entry into the 1% band around the value at the end
 * of the run. A copy that never starts keeps the preset 10 ms, and so does

@@ -208,3 +208,18 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 
 8.11 Gate pad on narrow devices
    The gate pads of the 0.3 um wide switch devices failed M2.b. A gate_to_polycont of 0.38 um clears it.
+
+9 Bench run time
+================
+
+9.1 Conversion bench held to 2 ns steps
+   ngspice caps the step of a transient at its print step, so the conversion bench's "tran 2n 340u" took about 186 000 points, at 2.6 ms each with the Sparse solver: 491 s at tt alone on one core (schematic), and in CI, where four runs share two cores, the bench set the length of the whole run. The step is now one clock period, 10 ns, and the configurations select KLU: 107 s at tt and 92 s at fast, the same counts and widths within 1 ns at tt.
+
+9.2 Time reversal at DONE with 10 ns steps
+   With the longer step the run was voided at both DONEs by "time reversal" from the Icarus shim. d_cosim delivers an output 1 ns after its clock edge and, when SPICE has already stepped further, cuts the step back; the retried step landed up to 4 ns behind Icarus. The controller's outputs now leave 10 ns after the edge (d_cosim's delay), so no output cuts a step back, and the slow corner ran to its second DONE without the message. NX moved by one count at tt.
+
+9.3 Start-up bench over 10 ms at 0.1 us steps
+   The 0.1 us step of 1.5 took 300 s at tt. The print step stays at 0.1 us and the largest step is 1 us, which the step control refines where the loop moves: 30 s, with the settling figures moved by 0.3%.
+
+9.4 Model bench time-out in CI
+   The model bench takes about 2.5 minutes a corner alone on one core and was stopped at its 10-minute time-out at tt and slow in CI, where four runs share two cores. Its time-out is 20 minutes, and the runs in 9.1 and 9.3 no longer fill the machine.
