@@ -33,7 +33,7 @@ aclock  clk_control dclk clock
 vrst   rst_in   0 pwl(0 0 10u 0 10.001u {vddd})
 rrst   rst_in   rst_n 1k
 * The first conversion follows the lock-out; the second finds the bias
-* settled. It starts after the slowest corner's first DONE (about 177 us
+* settled. It starts after the slowest corner's first DONE (about 179 us
 * at slow), because a START while the controller is busy is ignored.
 vstart start_in 0 pwl(0 0 31u 0 31.001u {vddd} 31.101u {vddd} 31.102u 0
 + 184u 0 184.001u {vddd} 184.101u {vddd} 184.102u 0)
@@ -91,11 +91,23 @@ rtovss cx 0    {short == 2 ? 1 : 1e15}
 + v(cx) v(xcore.cchk) v(xcore.sense) v(xcore.vbp) v(cxval) i(vdda)
 
 .control
-* Long enough for the second DONE at every corner (about 330 us at slow).
 * The step is held to one clock period, the counter's own resolution:
 * the pulse edges between points are interpolated, and a 2 ns step
-* moved the widths by 1 ns and no count.
+* moved the widths by 1 ns and no count. The run stops as the second
+* DONE falls, after the controller has printed its counts; 340 us is
+* past the second DONE at every corner (about 330 us at slow), so a run
+* without it ends there and its measures fail.
+stop when v(done) > 0.5
 tran 10n 340u
+delete all
+stop when v(done) < 0.5
+resume
+delete all
+stop when v(done) > 0.5
+resume
+delete all
+stop when v(done) < 0.5
+resume
 let threshold = v(half)[0]
 
 * Counts and flags of each conversion are printed by the controller at DONE

@@ -223,3 +223,6 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 
 9.4 Model bench time-out in CI
    The model bench takes about 2.5 minutes a corner alone on one core and was stopped at its 10-minute time-out at tt and slow in CI, where four runs share two cores. Its time-out is 20 minutes, and the runs in 9.1 and 9.3 no longer fill the machine.
+
+9.5 Back-to-back conversions in the conversion bench
+   To shorten the run, START was held high so that the controller converted back to back, the second conversion released 4 us after the first DONE. Its pulse-width ratio then differed from the first conversion's by 0.023% at tt, 0.012% at slow and 0.064% at fast (leaves extracted), against at most 0.0014% with the second START at 184 us, so the second conversion no longer stood for a settled one. The bench keeps its two START pulses and stops the run as the second DONE falls. Back-to-back conversions carry this history of the preceding reference pulse, which a mode that keeps the core awake between conversions must take into account.
