@@ -30,9 +30,9 @@ model bench run that made the parameters.
 +--------+-------------------------------------------------------+-------------+-------------------------+---------------+
 | Corner | Parameters from                                       | Conversions | Code nonlinearity (LSB) | Missing codes |
 +========+=======================================================+=============+=========================+===============+
-| tt     | build/signoff/discrat/spec/model/tt, commit db08ac6   | 4097        | 0.423                   | 0             |
+| tt     | build/signoff/discrat/spec/model/tt, commit fb1fa4e   | 4097        | 0.458                   | 0             |
 +--------+-------------------------------------------------------+-------------+-------------------------+---------------+
-| slow   | build/signoff/discrat/spec/model/slow, commit db08ac6 | 4097        | 0.387                   | 0             |
+| slow   | build/signoff/discrat/spec/model/slow, commit fb1fa4e | 4097        | 0.330                   | 0             |
 +--------+-------------------------------------------------------+-------------+-------------------------+---------------+
-| fast   | build/signoff/discrat/spec/model/fast, commit db08ac6 | 4097        | 0.350                   | 0             |
+| fast   | build/signoff/discrat/spec/model/fast, commit fb1fa4e | 4097        | 0.647                   | 0             |
 +--------+-------------------------------------------------------+-------------+-------------------------+---------------+

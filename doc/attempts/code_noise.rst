@@ -33,4 +33,4 @@ Each attempt is summarised in the table below with the figures at 11.79 pF.
 2 Outcome
 =========
 
-The rows code_noise_low and code_noise_high stay in signoff/pending, because the estimate misses 1 LSB at fast after three attempts. The cause is the detector's own input pair: at fast its noise alone is above the 0.45 LSB share that the budget leaves it, and the lower trip at fast (about 0.44 V against 0.55 V at tt) raises both the floor and the detector's part. A higher trip at fast, or an input pair with less noise at the same trip, is needed; neither fits the sizing of the present detector without breaking the delay bend or the span. The figures of each corner on the drawn leaves are printed by the noise bench of every sign-off run.
+The rows code_noise_low and code_noise_high stay in signoff/pending, because the estimate misses 1 LSB at fast after three attempts. The cause is the detector's own input pair: at fast its noise alone is above the 0.45 LSB share that the budget leaves it, and the lower trip at fast (about 0.44 V against 0.55 V at tt) raises both the floor and the detector's part. A higher trip at fast, or an input pair with less noise at the same trip, is needed; neither fits the sizing of the present detector without breaking the delay bend or the span. The figures of each corner on the drawn leaves are printed by the noise bench of every sign-off run. In the run of .ci/run on a fresh clone of commit fb1fa4e (leaves extracted) they are 0.717, 0.521 and 1.059 LSB at 7.82 pF and 0.984, 0.714 and 1.465 LSB at 11.79 pF at tt, slow and fast, the detector's part at 11.79 pF being 0.678, 0.412 and 1.083 LSB.

@@ -14,7 +14,7 @@ The analog core is drawn in Magic, one script per leaf cell and one for the core
 
 ## 1 Results
 
-The figures below come from the sign-off runs of both configurations that .ci/run started on a fresh clone of commit 2be99cd, as far as they had printed when this was written (section 1.6); a blank cell was not yet measured. Two netlists are named in the tables. Figures on the schematic were not rerun for this circuit.
+The figures below come from one run of .ci/run, started here on a fresh clone of commit fb1fa4e with an empty HOME and CI=true and held to two cores (section 1.6). Later commits change only documents. Two netlists are named in the tables.
 
 | Netlist | Configuration | Contents |
 |---|---|---|
@@ -34,11 +34,11 @@ The rows that the specification requires on the extracted layout are listed belo
 | Transducer pulse span | at least 10.24 us | leaves extracted | 17.20 | 24.69 | 11.33 |
 |  |  | core extracted | 17.20 | 24.69 | 11.33 |
 | Ratio drift at 10 pF, 1.08 to 1.32 V | at most 0.2 % | leaves extracted | 0.0034 | 0.0025 | 0.0119 |
-|  |  | core extracted | 0.0025 | 0.0011 | 0.0107 |
-| Two-pulse conversion, START to DONE | at most 200 us | leaves extracted |  |  |  |
-|  |  | core extracted |  |  |  |
-| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | leaves extracted |  |  |  |
-|  |  | core extracted |  |  |  |
+|  |  | core extracted | 0.0025 | 0.0013 | 0.0111 |
+| Two-pulse conversion, START to DONE, 11.79 pF | at most 200 us | leaves extracted | 102.4 | 148.4 | 68.0 |
+|  |  | core extracted | 102.4 | 148.4 | 68.0 |
+| Whole circuit, NX/NREF against TX/TREF | at most 0.1 % | leaves extracted | 0.0111 | 0.0176 | 0.0095 |
+|  |  | core extracted | 0.0104 | 0.0098 | 0.0050 |
 
 ### 1.2 Other rows of the specification
 
@@ -46,23 +46,25 @@ The remaining rows with a bench are listed below from signoff/discrat.toml (leav
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean analog current during conversion | at most 3 uA |  |  |  |
+| Mean analog current during conversion | at most 3 uA | 0.728 | | |
 | Test-mode ratio against mismatch-free, 20 seeds | at most 0.3 % | 0.045 (worst) | | |
-| Reference settled after a 10 us ramp | at most 30 us | 19.6 | 21.0 | 15.0 |
+| Reference settled after a 10 us ramp | at most 30 us | 19.5 | 21.0 | 14.8 |
 | Phase margin of the reference loop | at least 45 deg | 81.8 | 75.9 | 88.3 |
-| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % |  |  |  |
+| Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.68 | | |
 | Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.116 | 0.070 | 0.183 |
-| Code nonlinearity, 64 points, model | at most 1 LSB |  |  |  |
-| Model ratio at 11.79 pF against the transistors | at most 0.1 % |  |  |  |
+| Code nonlinearity, 64 points, model | at most 1 LSB | | 0.27 | 0.53 |
+| Model ratio at 11.79 pF against the transistors | at most 0.1 % | 0.0283 | 0.0091 | 0.0713 |
+
+The mean current and the ratio against (CX + 0.5 pF) / 9 pF are held at tt, and the code nonlinearity at slow and fast, where the specification sets them; the sign-off run prints the other corners (0.673 and 0.862 uA at slow and fast, code nonlinearity 0.40 LSB at tt).
 
 ### 1.3 Controller and flow
 
-The controller's rows are listed below from the earlier CI run on 23712d5; the controller and its flow are unchanged by this work, and the run on 2be99cd had not reached them when this was written. They hold at one corner, because the testbench is a logic simulation and the flow times the routed controller at the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each with a 5% derate.
+The controller's rows hold at one corner, because the testbench is a logic simulation and the flow times the routed controller at the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each with a 5% derate.
 
 | Row | Limit | Figure |
 |---|---|---|
 | Controller testbench around the model, 146 checks | no failure | 0 |
-| Outputs unknown after reset, Icarus | none | 0 |
+| Outputs unknown after reset, Icarus, 26,785 samples | none | 0 |
 | Worst setup slack at 100 MHz | at least 0 ns | 6.762 (slow) |
 | Worst hold slack | at least 0 ns | 0.128 (fast) |
 | Violations after detailed routing | none | 0 |
@@ -75,31 +77,33 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Reference settled from zero current, steady supply | at most 30 us | 9.0 | 8.0 | 8.6 |
+| Reference settled from zero current, steady supply | at most 30 us | 8.9 | 8.0 | 8.5 |
 | Reference settled after a 10 ms ramp | at most 30 us | 0.0 | 0.0 | 0.0 |
 | Smallest saturation margin in the reference | at least 50 mV | 263 | 68 | 157 |
-| Output mirror resistance | at least 1 GOhm | 126.1 | 161.9 | 46.9 |
+| Output mirror resistance | at least 1 GOhm | 127.4 | 159.6 | 47.7 |
 | Output mirror headroom below VDDA | at most 0.3 V | 0.199 | 0.173 | 0.232 |
 | Output mirror saturated above the trip voltage | at least 0.1 V | 0.461 | 0.261 | 0.663 |
 | Detector trip voltage (printed) |  | 0.552 | 0.655 | 0.439 |
-| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0273 | 0.0288 | 0.0143 |
+| Bend of the detector delay, of a 16 us span | at most 0.03 % | 0.0273 | 0.0288 | 0.0141 |
 | CREF, extracted array | 8.973 to 9.027 pF | 9.001 |  |  |
 | CCHK, extracted array | 3.988 to 4.012 pF | 4.001 |  |  |
-| Test-mode offset of the extracted array, CCHK/CREF against 4/9 (printed) |  | 0.0013 |  |  |
-| V(CX) at the reference release | at most 1 mV |  |  |  |
-| V(CCHK) at the reference release | at most 1 mV |  |  |  |
-| Capacitance common to both pulses | at most 0.3 pF |  |  |  |
+| Test-mode offset of the extracted array, CCHK/CREF against 4/9 (printed, %) |  | 0.0013 |  |  |
+| V(CX) at the reference release | at most 1 mV | 0.0049 | 0.0009 | 0.0058 |
+| V(CCHK) at the reference release | at most 1 mV | 0.0011 | 0.0008 | 0.0003 |
+| Capacitance common to both pulses, 11.79 pF | at most 0.3 pF | 0.239 |  |  |
 | SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.75 | 0.94 | 0.75 |
 | Discharge path resistance | at most 10 kOhm | 3.72 | 4.75 | 3.68 |
-| Switch leakage on SENSE (printed) |  | 0.073 | 0.001 | 4.586 |
-| First conversion after power-up against a settled one | at most 0.1 % |  |  |  |
+| Switch leakage on SENSE (printed, nA) |  | 0.073 | 0.001 | 4.586 |
+| First conversion after power-up against a settled one | at most 0.1 % | 0.0000 | 0.0014 | 0.0000 |
 | rppd noise in .noise against an ideal resistor | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | Code noise of one conversion, 7.82 pF, estimate | at most 1 LSB | 0.72 | 0.52 | 1.06 |
 | Code noise of one conversion, 11.79 pF, estimate | at most 1 LSB | 0.98 | 0.71 | 1.47 |
 
+On the core extracted the conversion bench gives V(CX) at the reference release of 0.138, 0.050 and 0.179 mV, V(CCHK) of 0.0013, 0.0010 and 0.0001 mV, a common capacitance of 0.241 pF at tt and a first conversion within 0.0013% of a settled one; signoff/discrat_core.toml holds only rows 1 to 4 and the function row.
+
 ### 1.5 Noise estimate
 
-The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code, with the counter's quantisation and the kT/C of each release added. Its figures are estimates, because ngspice has no periodic noise analysis. The figures of the redrawn core from the run on 2be99cd (leaves extracted) are listed below, where they were printed before this was written; a blank cell was not measured. ER is 10 - log2 of the code noise, and the figure of merit divides the energy of one conversion (mean VDDA current, times VDDA, times START to DONE) by 2^ER.
+The noise bench turns .noise spectra of the mirror current and of the detector at its trip point into the jitter of each pulse and the noise of the code, with the counter's quantisation and the kT/C of each release added. Its figures are estimates, because ngspice has no periodic noise analysis. The figures below come from the same run (leaves extracted). ER is 10 - log2 of the code noise. The energy is that of the conversion bench's 11.79 pF conversion, the mean VDDA current times VDDA times START to DONE, without the controller's VDDD, and the figure of merit divides it by 2^ER at 11.79 pF.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -113,15 +117,16 @@ The noise bench turns .noise spectra of the mirror current and of the detector a
 | Noise factor F of the charging current, 11.79 pF | 0.69 | 0.62 | 0.90 |
 | ER = 10 - log2(code noise), 7.82 pF (bit) | 10.48 | 10.94 | 9.92 |
 | ER, 11.79 pF (bit) | 10.02 | 10.49 | 9.45 |
-| Energy of one conversion, 11.79 pF (pJ) |  |  |  |
-| E / 2^ER at 11.79 pF (fJ per conversion step) |  |  |  |
-
+| Energy of one conversion, 11.79 pF (pJ) | 89.4 | 107.8 | 77.3 |
+| E / 2^ER at 11.79 pF (fJ per conversion step) | 86.0 | 75.2 | 110.6 |
 
 Before this work a single conversion carried 2.6 and 3.7 LSB at tt and 3.8 and 5.5 LSB at fast. The project's variant runs on the earlier circuits showed that a noiseless VBP and VBN at the detector lowered the code noise at 11.79 pF only from 3.72 to 3.31 LSB, and a noiseless reference to 2.63 LSB (doc/failures.rst 6.5), so the work raised the trip and degenerated the mirror's output unit and the detector's starving PMOS. At fast one conversion still carries more than 1 LSB, and the two code-noise rows stay in signoff/pending with three attempts recorded in doc/attempts/code_noise.rst.
 
 ### 1.6 The run
 
-.ci/run was started on a fresh clone of commit 2be99cd with an empty HOME and CI=true. Its builds, the tcltest cases, the controller test, the wire loads and the layout rules (with the kit's antenna deck) passed. The whole-circuit conversion bench of both configurations takes several times longer on the redrawn circuit than before (the schematic leaves are slow as well, so extraction is not the main cause) and runs into its 30-minute time-out, so the rows that it measures have no figure on the extracted netlists and the run does not end in SIGNOFF PASS or OPEN. signoff/discrat_core.toml ended in SIGNOFF FAIL after 33 minutes: DRC, LVS and extraction passed, linearity and supply held at every corner, the three conversions ran into the 30-minute time-out, and the faults group caught the array fault by LVS. signoff/discrat.toml was still running when this was written. signoff/pending lists this (conversion_run_time) with the schematic figures. The crossings were rerun on the drawn leaves (doc/crossings.rst): the reference's headroom misses 50 mV at two cold ss crossings, which is listed in signoff/pending.
+.ci/run ran on a fresh clone of commit fb1fa4e with an empty HOME and CI=true, held to two cores by taskset, and took 22 min 57 s with exit code 0. Its builds, the 218 tcltest cases, the controller test (52 checks), the wire loads and the layout rules (with the kit's antenna deck) passed. signoff/discrat_core.toml ended in SIGNOFF PASS: DRC, LVS and extraction passed, its six spec items held at every corner, and its fault was caught. signoff/discrat.toml ended in SIGNOFF OPEN: 33 of 35 spec items held, and the two code-noise rows miss at fast and stand in signoff/pending; its three faults were caught. The clone had no ../shared/lock beside it, so the lock check of that run compared nothing; `signoff lock` in the working tree reports LOCK PASS, and signoff/discrat.limits.toml equals the locked file.
+
+The two configurations share the two cores, each running two benches at a time. The conversion bench took 178, 185 and 145 s at tt, slow and fast on the leaves extracted and 219, 207 and 128 s on the core extracted, the model bench 155, 173 and 124 s, and the 20 mismatch samples 386 s together. Before the run time was cut (doc/failures.rst section 9) the conversion bench took 491 s at tt alone on one core, and CI took 52 minutes. After the run, `make sweep` and `make datasheet` were run in the same clone on its sign-off folders, and doc/sweep.rst and the datasheet's four curves come from them.
 
 ## 2 Layout
 
@@ -145,13 +150,13 @@ signoff/discrat_core.toml runs the kit's main and maximal DRC decks on the core'
 
 The wire loads in spice/discrat_core.spice and benches/noise.sp were typed from `make wireloads`, run in the working tree on the redrawn core after commit fbb9df9: the capacitance on each net between blocks in the extraction of the core, less what the leaves' own extractions put on their ports. `make test` runs the same comparison and fails when a typed load is off a new extraction by more than 10% or 2 fF. The typed loads are SENSE 13.3, VBP 29.2, VBN 28.9, DISCH 3.6, CX 2.4 and PULSE 2.2 fF.
 
-Four planted faults are entered in the configurations. The start-up and detector faults were rewritten for the redrawn leaves and tried on patched copies in the working tree, and the array fault's patch was moved to the new script, where the leaf's LVS fails on a patched copy; the faults group of the run on 2be99cd had not reported when this was written.
+Four planted faults are entered in the configurations, and the faults groups of the run in section 1.6 caught each of them with the figures below. The start-up and detector faults were rewritten for the redrawn leaves, and the array fault's patch was moved to the new script.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/iref_startup.patch | the start-up's sense pull-down wired to VBP, schematic and layout script alike, rewritten for the redrawn reference | row startup_held at slow: 115.8 us on a patched copy (leaves extracted), the reference starting from leakage alone |
-| tests/faults/array_dummy_unit.patch | one CREF unit entered as a dummy in the array's plan | LVS of the core |
-| tests/faults/detector_diode_shorted.patch | the detector's input device drawn with its source on VSS, the diode under it shorted, schematic and layout script alike | row span: 7.88 us at tt on a patched copy (`signoff sim ... linearity`, leaves extracted), the trip falling to one gate-source voltage |
+| tests/faults/iref_startup.patch | the start-up's sense pull-down wired to VBP, schematic and layout script alike, rewritten for the redrawn reference | row startup_held at slow: 54.9 us (leaves extracted), the reference starting from leakage alone |
+| tests/faults/array_dummy_unit.patch | one CREF unit entered as a dummy in the array's plan | LVS of the core: the CREF capacitor at 5,161 um2 of cap_cmim in the layout against 5,806 um2 in the schematic |
+| tests/faults/detector_diode_shorted.patch | the detector's input device drawn with its source on VSS, the diode under it shorted, schematic and layout script alike | row span: 5.04 us at fast, and under 10.24 us at two of the three corners (leaves extracted), the trip falling to one gate-source voltage |
 | tests/faults/ctrl_raw_pulse.patch | the count ended on the raw PULSE in place of the synchronised one | row logic_bench: 24 failures |
 
 ## 3 Tools
