@@ -213,7 +213,7 @@ Each failure below was met in simulation of the schematic. The cause and the fix
 ================
 
 9.1 Conversion bench held to 2 ns steps
-   ngspice caps the step of a transient at its print step, so the conversion bench's "tran 2n 340u" took about 186 000 points, at 2.6 ms each with the Sparse solver: 491 s at tt alone on one core (schematic), and in CI, where four runs share two cores, the bench set the length of the whole run. The step is now one clock period, 10 ns, and the configurations select KLU: 107 s at tt and 92 s at fast, the same counts and widths within 1 ns at tt.
+   ngspice caps the step of a transient at its print step, so the conversion bench's "tran 2n 340u" took about 186 000 points, at 2.6 ms each with the Sparse solver: 491 s at tt alone on one core (leaves extracted), and in CI, where four runs share two cores, the bench set the length of the whole run. The step is now one clock period, 10 ns, and the configurations select KLU: 107 s at tt and 92 s at fast, the same counts and widths within 1 ns at tt.
 
 9.2 Time reversal at DONE with 10 ns steps
    With the longer step the run was voided at both DONEs by "time reversal" from the Icarus shim. d_cosim delivers an output 1 ns after its clock edge and, when SPICE has already stepped further, cuts the step back; the retried step landed up to 4 ns behind Icarus. The controller's outputs now leave 10 ns after the edge (d_cosim's delay), so no output cuts a step back, and the slow corner ran to its second DONE without the message. NX moved by one count at tt.
