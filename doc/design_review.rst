@@ -235,3 +235,8 @@ The drawn core and the noise estimate were read again after the first release, w
      - minor
      - ``make rules`` runs the kit's antenna deck on the core's GDS on one thread and fails on any violation. The README says what the sign-off's DRC ran and that density is left to chip fill.
      - ``make rules`` in ``make test``.
+   * - A2
+     - The datasheet named neither single pulses nor an idle controller as conditions of its figures; a following conversion reads high.
+     - minor
+     - Sections 5 and 6 and the START pin say so.
+     - Back-to-back run (doc/failures.rst 9.5).

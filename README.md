@@ -51,7 +51,7 @@ The remaining rows with a bench are listed below from signoff/discrat.toml (leav
 | Reference settled after a 10 us ramp | at most 30 us | 19.5 | 21.0 | 14.8 |
 | Phase margin of the reference loop | at least 45 deg | 81.8 | 75.9 | 88.3 |
 | Whole circuit, NX/NREF against (CX + 0.5 pF) / 9 pF | at most 2 % | 0.68 | | |
-| Ratio drift at 10 pF, -20 to 85 C (stretch) | at most 0.1 % | 0.116 | 0.070 | 0.183 |
+| Ratio drift at 10 pF, -20 to 85 C (stretch), leaves extracted, temperature, single pulses; larger in a conversion | at most 0.1 % | 0.116 | 0.070 | 0.183 |
 | Code nonlinearity, 64 points, model | at most 1 LSB | | 0.27 | 0.53 |
 | Model ratio at 11.79 pF against the transistors | at most 0.1 % | 0.0283 | 0.0091 | 0.0713 |
 
@@ -94,12 +94,12 @@ The project's own rows, from the same run of signoff/discrat.toml, are listed be
 | SENSE settled within 0.1 mV after DISCH | at most 2 us | 0.75 | 0.94 | 0.75 |
 | Discharge path resistance | at most 10 kOhm | 3.72 | 4.75 | 3.68 |
 | Switch leakage on SENSE (printed, nA) |  | 0.073 | 0.001 | 4.586 |
-| First conversion after power-up against a settled one | at most 0.1 % | 0.0000 | 0.0014 | 0.0000 |
+| First conversion after power-up against a second conversion after an idle controller | at most 0.1 % | 0.0000 | 0.0014 | 0.0000 |
 | rppd noise in .noise against an ideal resistor | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 | Code noise of one conversion, 7.82 pF, estimate | at most 1 LSB | 0.72 | 0.52 | 1.06 |
 | Code noise of one conversion, 11.79 pF, estimate | at most 1 LSB | 0.98 | 0.71 | 1.47 |
 
-On the core extracted the conversion bench gives V(CX) at the reference release of 0.138, 0.050 and 0.179 mV, V(CCHK) of 0.0013, 0.0010 and 0.0001 mV, a common capacitance of 0.241 pF at tt and a first conversion within 0.0013% of a settled one; signoff/discrat_core.toml holds only rows 1 to 4 and the function row.
+On the core extracted the conversion bench gives V(CX) at the reference release of 0.138, 0.050 and 0.179 mV, V(CCHK) of 0.0013, 0.0010 and 0.0001 mV, a common capacitance of 0.241 pF at tt and a first conversion within 0.0013% of a second conversion after an idle controller; signoff/discrat_core.toml holds only rows 1 to 4 and the function row.
 
 ### 1.5 Noise estimate
 
